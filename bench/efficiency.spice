@@ -1,0 +1,34 @@
+ikaria efficiency: -6 dBm carrier, LDO off (tm = 001), 20 kohm on the rail
+* open-circuit amplitude sqrt(8 R P) for the available power into 50 ohm
+.param available_dbm = {pin_dbm}
+.param source_amplitude = {sqrt(8 * 50 * 1m * pwr(10, available_dbm / 10))}
+.param carrier_rise = 5n
+.include bench/fixture/antenna.spice
+.include bench/fixture/tester.spice
+.include circuit/ikaria.spice
+
+xdut rfa rfb vrect vreg rst_n vref tm2 tm1 tm0 atest 0 ikaria
+
+* tester holds ldo_off; atest is left open
+xdrv2 tm2 pin_driver level=0
+xdrv1 tm1 pin_driver level=0
+xdrv0 tm0 pin_driver level={vdd}
+xpadt atest open_pad
+vrefs vref_src 0 dc {vref}
+rref vref_src vref 10k
+
+* the only load, through an ammeter
+vload vrect load 0
+rload load 0 20k
+
+.ic v(vrect)=1.0 v(vreg)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vrect) i(vload)
+tran 20p 4u 2u 20p
+wrdata efficiency.dat v(vrect) i(vload)
+.endc
+.end

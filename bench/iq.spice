@@ -1,0 +1,27 @@
+ikaria iq: pad current at {vdd} in DC-force mode (tm = 010), LDO on and unloaded
+.include bench/fixture/tester.spice
+.include circuit/ikaria.spice
+
+xdut rfa rfb vrect vreg rst_n vref tm2 tm1 tm0 atest 0 ikaria
+
+* force pad through the tester's 5 ohm, ramped up in 10 us
+vpad pad 0 pwl(0 0 10u {vdd})
+rpad pad vrect 5
+xdrv2 tm2 pin_driver level=0
+xdrv1 tm1 pin_driver level={vdd}
+xdrv0 tm0 pin_driver level=0
+xtester atest tester_input
+xpada rfa idle_channel
+xpadb rfb idle_channel
+vrefs vref_src 0 dc {vref}
+rref vref_src vref 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vpad) v(rst_n) v(vreg)
+tran 10n 100u 0 100n
+wrdata iq.dat i(vpad) v(rst_n) v(vreg)
+.endc
+.end

@@ -1,0 +1,54 @@
+ldo loop gain, broken at the sense pin
+
+* rail pad and storage capacitor
+vpad pad 0 {vdd}
+rpad pad vrect 5
+xcstore vrect 0 cap_cmim w=365.1u l=365.1u
+
+* reference through its source impedance
+vvref vref_src 0 {vref}
+rvref vref_src vref 10k
+
+* bias, with the limiter's input stood in by its diode
+* The limiter itself is left out, since a pad at the fast_hot supply sits in its clamp.
+xbias vrect ib_lim ib_ldo ib_por 0 bias
+xmplim ib_lim ib_lim vrect vrect sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* regulator, enabled, rail current through vmrail
+vmrail vrect vrect_ldo dc 0
+ren vrect en 1k
+xldo vrect_ldo vref ib_ldo en vreg sense 0 ldo
+
+* loop break
+vinj sense vreg dc 0 ac 1
+
+* loads and reset, their current through vmload
+vmload vreg load dc 0
+iload load 0 {iload}
+xpor vrect load vref ib_por rst_n 0 por
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let vreg_v = v(vreg)
+* quiescent current: rail current less what leaves vreg into the loads
+let iq_ldo_ua = 1e6 * (i(vmrail) - i(vmload))
+if (vreg_v > 0.5) & (vreg_v < 1.5)
+  echo "vreg_v = $&vreg_v"
+else
+  echo "ldo_loop: VREG of $&vreg_v V is out of range"
+end
+if (iq_ldo_ua > 0) & (iq_ldo_ua < 50)
+  echo "iq_ldo_ua = $&iq_ldo_ua"
+else
+  echo "ldo_loop: quiescent current of $&iq_ldo_ua uA is out of range"
+end
+
+ac dec 20 10 1g
+wrdata loop.dat v(vreg) v(sense)
+.endc
+
+.end

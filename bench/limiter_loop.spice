@@ -1,0 +1,73 @@
+limiter loop gain at a set shunt current
+
+* rail fed by a current source, as by the rectifier
+* Its value is trimmed in .control until the shunt alone carries {ishunt}.
+iin 0 vrect dc {ishunt}
+
+* bridge with its 200 pF store, ports idle
+xbridge rfa rfb vrect 0 bridge
+rrfa rfa 0 50
+rrfb rfb 0 50
+
+* reference, bias and bias loads
+vrefsrc vref_pad 0 {vref}
+rref vref_pad vref 10k
+xbias vrect ib_lim ib_ldo ib_por 0 bias
+xmldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpor ib_por ib_por 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* limiter, loop broken at its sense pin
+vinj sense vrect dc 0 ac 1
+rtest lim_test 0 10k
+xlimiter vrect sense vref ib_lim lim_test 0 limiter
+
+* second limiter on a rail held at 1.20 V, for the shunt leakage
+vleak leak_pad 0 1.2
+rleak leak_pad leak_rail 5
+rref_leak vref_pad vref_leak 10k
+xbias_leak leak_rail ib_lim_leak ib_ldo_leak ib_por_leak 0 bias
+xmldo_leak ib_ldo_leak ib_ldo_leak 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpor_leak ib_por_leak ib_por_leak 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+rtest_leak lim_test_leak 0 10k
+xlimiter_leak leak_rail leak_rail vref_leak ib_lim_leak lim_test_leak 0 limiter
+
+.save v(vrect) v(sense) v(leak_rail)
+
+.control
+set num_threads=1
+op
+let start = @iin[dc]
+set target = $&start
+
+* trim the feed for the other loads on the rail
+* Each op opens a new plot, so the target is kept in a variable.
+repeat 4
+  let feed = @iin[dc] + $target - @n.xlimiter.xmshunt.nsg13_lv_nmos[ids]
+  alter iin dc = $&feed
+  op
+end
+
+* figures, each only when its operating point is right
+let shunt_ua = 1e6 * @n.xlimiter.xmshunt.nsg13_lv_nmos[ids]
+let shunt_leak_ua = 1e6 * @n.xlimiter_leak.xmshunt.nsg13_lv_nmos[ids]
+let vrect_v = v(vrect)
+print vrect_v
+if abs(v(leak_rail) - 1.2) < 0.01
+  print shunt_leak_ua
+else
+  echo "limiter_loop: leakage rail not at 1.20 V"
+end
+
+* loop gain, only at the set shunt current
+* Without loop.dat the post script fails, so a missed operating point cannot pass.
+if abs(shunt_ua - 1e6 * $target) < 1e4 * $target
+  print shunt_ua
+  set wr_singlescale
+  set wr_vecnames
+  ac dec 20 1 10g
+  wrdata loop.dat v(vrect) v(sense)
+else
+  echo "limiter_loop: shunt current not reached"
+end
+.endc
+.end

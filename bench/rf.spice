@@ -1,0 +1,32 @@
+ikaria rf: whole circuit on the 915 MHz carrier at {pin_dbm} dBm, 10 uA tag load
+* open-circuit amplitude sqrt(8 R P) for the available power into 50 ohm
+.param available_dbm = {pin_dbm}
+.param source_amplitude = {sqrt(8 * 50 * 1m * pwr(10, available_dbm / 10))}
+.param carrier_rise = 5n
+.include bench/fixture/antenna.spice
+.include bench/fixture/tester.spice
+.include circuit/ikaria.spice
+
+xdut rfa rfb vrect vreg rst_n vref tm2 tm1 tm0 atest 0 ikaria
+
+* field conditions: test pins and atest open, reference from the bench
+xpad2 tm2 open_pad
+xpad1 tm1 open_pad
+xpad0 tm0 open_pad
+xpadt atest open_pad
+vrefs vref_src 0 dc {vref}
+rref vref_src vref 10k
+xtag vreg tag_load current=10u
+
+* store started near the clamp, where the rail sits from -6 dBm up
+.ic v(vrect)=1.24 v(vreg)=1.0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vrect) v(vreg) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb) v(rst_n)
+tran 20p 4u 2u 20p
+wrdata rf.dat v(vrect) v(vreg) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb) v(rst_n)
+.endc
+.end

@@ -1,0 +1,26 @@
+ikaria startup: pad ramped from 0 V to {vdd} in 10 us in DC-force mode, reset release
+.include bench/fixture/tester.spice
+.include circuit/ikaria.spice
+
+xdut rfa rfb vrect vreg rst_n vref tm2 tm1 tm0 atest 0 ikaria
+
+vpad pad 0 pwl(0 0 10u {vdd})
+rpad pad vrect 5
+xdrv2 tm2 pin_driver level=0
+xdrv1 tm1 pin_driver level={vdd}
+xdrv0 tm0 pin_driver level=0
+xtester atest tester_input
+xpada rfa idle_channel
+xpadb rfb idle_channel
+vrefs vref_src 0 dc {vref}
+rref vref_src vref 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pad) v(rst_n) v(vreg) i(vpad)
+tran 10n 150u 0 100n
+wrdata startup.dat v(pad) v(rst_n) v(vreg) i(vpad)
+.endc
+.end

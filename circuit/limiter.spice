@@ -1,0 +1,55 @@
+* limiter: shunt clamp on the rectified rail
+.subckt limiter vrect sense vref ib test vss
+
+* feedback divider, 2.4 Mohm
+* run tap 0.480 (onset 1.250 V), test tap 0.4286 (onset 1.400 V)
+xrt1 sense t1 vss rhigh w=0.5u l=116u
+xrt2 t1 t2 vss rhigh w=0.5u l=116u
+xrt3 t2 t3 vss rhigh w=0.5u l=116u
+xrt4 t3 tap_run vss rhigh w=0.5u l=74.2u
+xrm tap_run tap_test vss rhigh w=0.5u l=41.7u
+xrb1 tap_test b1 vss rhigh w=0.5u l=116u
+xrb2 b1 b2 vss rhigh w=0.5u l=116u
+xrb3 b2 vss vss rhigh w=0.5u l=116u
+
+* tap select
+* The switches carry no DC current, so their resistance adds no ratio error.
+xminvp test_n test vrect vrect sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminvn test_n test vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsrun tap_run test_n tap vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmstest tap_test test tap vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bias, 100 nA sunk at ib
+xmref ib ib vrect vrect sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* four copies of MREF, 400 nA
+xmtail tail ib vrect vrect sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* OTA, PMOS pair
+* Pair and mirror work in weak inversion, so that 24 mV below the tap threshold
+* (a rail of 1.20 V) the output falls to about 30 mV and the shunt stays off.
+* Wells on vrect: the body effect lifts the tail, which buys gate swing for 8 mA.
+xm1 d1 tap tail vrect sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xm2 gate vref tail vrect sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* long mirror against DIBL, which sets the gain
+xm3 d1 d1 vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4 gate d1 vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* shunt, nine 5 um fingers, each contacted for 8 mA
+* Minimum length leaks least per micron here (the halo raises the threshold of
+* short devices). 45 um sinks 8 mA at slow_cold with 0.95 V on the gate and
+* leaks 0.26 uA at fast_hot with the gate at 34 mV.
+xmshunt vrect gate vss vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+
+* Miller compensation, 4 pF and 20 kohm
+* The crossover (about 100 kHz) stays below gm_shunt/C_store at 10 uA of shunt
+* current. The capacitor also couples a fast rise of vrect onto the gate, which
+* turns the shunt on before the bias runs. The resistor moves the zero into the
+* left half plane and is kept small so that this coupling stays fast.
+xcc cc vrect cap_cmim w=52u l=52u
+xrz cc gate vss rppd w=0.5u l=40u
+
+* estimated wire load
+xcw_gate gate vss cparasitic c=5f
+xcw_tap tap vss cparasitic c=2f
+xcw_tail tail vss cparasitic c=2f
+.ends limiter

@@ -1,0 +1,1 @@
+"""Figure extraction for the ikaria benches."""

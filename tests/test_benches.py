@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+from measure import efficiency, iq, por, readback, rf, startup
+from measure.data import MeasureError
+from tests.benchdata import figures, ramp, write
+
+
+def rf_waves(vreg_step=0.0):
+    time = np.linspace(2e-6, 4e-6, 40001)
+    carrier = np.sin(2 * np.pi * 915e6 * time)
+    vrect = 1.26 + 0.01 * carrier
+    vreg = 1.0 + np.where(time > 3.5e-6, vreg_step, 0.0)
+    rfa = 0.63 + 0.8 * carrier
+    rfb = 0.63 - 0.8 * carrier
+    xa = -0.1 * np.clip(carrier, 0, None)
+    xb = -0.05 * np.clip(-carrier, 0, None)
+    rst_n = vreg.copy()
+    return time, vrect, vreg, rfa, rfb, xa, xb, rst_n
+
+
+def test_rf_known_answers():
+    result = rf.figures(*rf_waves(vreg_step=-0.03))
+    assert result["vreg_error_mv"] == pytest.approx(30, abs=0.01)
+    assert result["vrect_max_v"] == pytest.approx(1.27, abs=1e-4)
+    assert result["vrect_mean_v"] == pytest.approx(1.26, abs=1e-4)
+    assert result["port_amplitude_v"] == pytest.approx(1.6, abs=1e-3)
+    assert result["xa_min_v"] == pytest.approx(-0.1, abs=1e-4)
+    assert result["xb_min_v"] == pytest.approx(-0.05, abs=1e-4)
+    # M1 on rfa: its gate xa sits at -0.1 V while its source rfa peaks at 1.43 V
+    assert result["stress_v"] == pytest.approx(1.53, abs=2e-3)
+    assert result["reset_released"] == 1
+
+
+def test_rf_error_sign_either_way():
+    assert rf.figures(*rf_waves(vreg_step=0.02))["vreg_error_mv"] == pytest.approx(20, abs=0.01)
+    assert rf.figures(*rf_waves(vreg_step=-0.02))["vreg_error_mv"] == pytest.approx(20, abs=0.01)
+
+
+def test_rf_file_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        rf.main(["rf", str(tmp_path / "rf.dat")])
+
+
+def test_rf_file_with_a_column_missing_fails(tmp_path):
+    time, *columns = rf_waves()
+    write(tmp_path / "rf.dat", time, *columns[:-1])
+    with pytest.raises(MeasureError):
+        rf.main(["rf", str(tmp_path / "rf.dat")])
+
+
+def por_waves(rise=0.90, fall=0.84):
+    time = np.linspace(0, 1100e-6, 22001)
+    pad = ramp(time, [(0, 0), (10e-6, 1.3), (60e-6, 1.3), (560e-6, 0.8), (1060e-6, 1.3), (1100e-6, 1.3)])
+    vreg = np.minimum(pad - 0.05, 1.0)
+    down = time < 560e-6
+    released = np.where(down, vreg > fall, vreg > rise)
+    released[time < 60e-6] = time[time < 60e-6] > 15e-6
+    rst_n = np.where(released, vreg, 0.0)
+    ipad = -3.5e-6 * np.ones_like(time)
+    return time, vreg, rst_n, vreg, ipad
+
+
+def test_por_known_thresholds():
+    result = por.figures(*por_waves())
+    assert result["rise_v"] == pytest.approx(0.90, abs=2e-3)
+    assert result["fall_v"] == pytest.approx(0.84, abs=2e-3)
+    assert result["hysteresis_mv"] == pytest.approx(60, abs=3)
+    assert result["pad_ua_at_1v3"] == pytest.approx(3.5, abs=1e-3)
+
+
+def test_por_negative_hysteresis_keeps_its_sign():
+    result = por.figures(*por_waves(rise=0.86, fall=0.88))
+    assert result["hysteresis_mv"] == pytest.approx(-20, abs=3)
+
+
+def test_por_without_a_fall_fails():
+    time, atest, rst_n, vreg, ipad = por_waves()
+    with pytest.raises(MeasureError):
+        por.figures(time, atest, vreg.copy(), vreg, ipad)
+
+
+def test_startup_release_after_the_pad():
+    time = np.linspace(0, 150e-6, 15001)
+    pad = ramp(time, [(0, 0), (10e-6, 1.2), (150e-6, 1.2)])
+    vreg = np.minimum(pad, 1.0)
+    rst_n = np.where(time > 34e-6, vreg, 0.0)
+    result = startup.figures(time, pad, rst_n, vreg, -3e-6 * np.ones_like(time))
+    assert result["release_us"] == pytest.approx(24, abs=0.1)
+    assert result["pad_ua"] == pytest.approx(3, abs=1e-3)
+
+
+def test_startup_never_released_fails():
+    time = np.linspace(0, 150e-6, 1501)
+    pad = ramp(time, [(0, 0), (10e-6, 1.2), (150e-6, 1.2)])
+    with pytest.raises(MeasureError):
+        startup.figures(time, pad, 0 * time, np.minimum(pad, 1.0), 0 * time)
+
+
+def test_iq_mean_of_the_last_window():
+    time = np.linspace(0, 100e-6, 10001)
+    ipad = np.where(time < 80e-6, -50e-6, -4e-6)
+    vreg = np.ones_like(time)
+    result = iq.figures(time, ipad, vreg, vreg)
+    assert result["iq_ua"] == pytest.approx(4, abs=0.01)
+
+
+def test_iq_in_reset_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(MeasureError):
+        iq.figures(time, -4e-6 * np.ones_like(time), 0 * time, np.ones_like(time))
+
+
+@pytest.mark.parametrize("leg, expected", [(1, 3.0), (2, 7.0), (3, 5.0), (4, 2.0)])
+def test_readback_reads_the_right_port(leg, expected):
+    time = np.linspace(0, 60e-6, 601)
+    one = np.ones_like(time)
+    rfa = (-0.3 if leg == 1 else 1.5) * one
+    rfb = (-0.3 if leg == 3 else 1.5) * one
+    port = rfa if leg <= 2 else rfb
+    atest = port + expected * 1e-3
+    result = readback.figures(time, atest, rfa, rfb, 1.2 * one, -5e-6 * one, leg)
+    assert result["error_mv"] == pytest.approx(expected, abs=1e-6)
+    assert result["leg_drop_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_readback_unknown_leg_fails():
+    time = np.linspace(0, 60e-6, 601)
+    one = np.ones_like(time)
+    with pytest.raises(MeasureError):
+        readback.figures(time, one, one, one, one, one, 5)
+
+
+def test_efficiency_of_a_known_load():
+    time = np.linspace(2e-6, 4e-6, 20001)
+    vrect = 1.0 + 0.005 * np.sin(2 * np.pi * 915e6 * time)
+    iload = vrect / 20e3
+    result = efficiency.figures(time, vrect, iload, -6.0)
+    # 50 uW of 251.2 uW available
+    assert result["efficiency_pct"] == pytest.approx(100 * 50e-6 / 251.19e-6, rel=1e-3)
+    assert result["vrect_slope_mv_per_us"] == pytest.approx(0, abs=0.5)
+
+
+def test_efficiency_needs_its_power(monkeypatch, tmp_path):
+    time = np.linspace(2e-6, 4e-6, 201)
+    write(tmp_path / "efficiency.dat", time, np.ones_like(time), np.ones_like(time) / 20e3)
+    monkeypatch.delenv("SIGNOFF_PIN_DBM", raising=False)
+    with pytest.raises(MeasureError):
+        efficiency.main(["efficiency", str(tmp_path / "efficiency.dat")])
+
+
+def test_efficiency_from_file(monkeypatch, tmp_path, capsys):
+    time = np.linspace(2e-6, 4e-6, 201)
+    write(tmp_path / "efficiency.dat", time, np.ones_like(time), np.ones_like(time) / 20e3)
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", "-6")
+    efficiency.main(["efficiency", str(tmp_path / "efficiency.dat")])
+    assert figures(capsys.readouterr().out)["efficiency_pct"] == pytest.approx(19.905, abs=0.01)
