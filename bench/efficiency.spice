@@ -21,7 +21,10 @@ rref vref_src vref 10k
 vload vrect load 0
 rload load 0 20k
 
-.ic v(vrect)=1.0 v(vreg)=0
+* start near the operating point, as in the rf bench
+.param irect_start = 52u
+.param vrect_start = 1.05
+bstart 0 vrect i = ({irect_start} + 1m * ({vrect_start} - v(vrect))) * (time < 2n ? 1 : max(0, 1 - (time - 2n) / 8n))
 
 .control
 set num_threads=1

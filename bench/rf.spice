@@ -18,15 +18,23 @@ vrefs vref_src 0 dc {vref}
 rref vref_src vref 10k
 xtag vreg tag_load current=10u
 
-* store started near the clamp, where the rail sits from -6 dBm up
-.ic v(vrect)=1.24 v(vreg)=1.0
+* start near the operating point
+* A Norton source stands in for the bridge's DC output while the operating
+* point is found, then fades out over 10 ns as the carrier takes over. Every
+* loop then starts settled, which a bare .ic on the store does not give: the
+* limiter and LDO amplifiers slew at about 0.1 and 0.02 V/us. The start values
+* (rail current and voltage against pin_dbm) come from 5 us runs at typical;
+* at -10 dBm the rail had not settled and the start is a guess.
+.param irect_start = {pin_dbm < -8 ? 12u : (pin_dbm < -3 ? 15.5u : (pin_dbm < 2 ? 0.235m : (pin_dbm < 7 ? 0.515m : 1.32m)))}
+.param vrect_start = {pin_dbm < -8 ? 0.75 : (pin_dbm < -3 ? 1.166 : (pin_dbm < 2 ? 1.261 : (pin_dbm < 7 ? 1.263 : 1.266)))}
+bstart 0 vrect i = ({irect_start} + 1m * ({vrect_start} - v(vrect))) * (time < 2n ? 1 : max(0, 1 - (time - 2n) / 8n))
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrect) v(vreg) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb) v(rst_n)
-tran 20p 4u 2u 20p
+tran 50p 2.5u 1u 50p
 wrdata rf.dat v(vrect) v(vreg) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb) v(rst_n)
 .endc
 .end
