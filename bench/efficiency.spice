@@ -3,6 +3,9 @@ ikaria efficiency: -6 dBm carrier, LDO off (tm = 001), 20 kohm on the rail
 .param available_dbm = {pin_dbm}
 .param source_amplitude = {sqrt(8 * 50 * 1m * pwr(10, available_dbm / 10))}
 .param carrier_rise = 5n
+* trapezoidal integration: gear at 50 ps damps the Q-of-20 match by some
+* percent of the port amplitude; trap at 50 ps stays within 0.3% of a 25 ps run
+.option method=trap
 .include bench/fixture/antenna.spice
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
@@ -31,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrect) i(vload)
-tran 20p 4u 2u 20p
+tran 50p 4u 2u 50p
 wrdata efficiency.dat v(vrect) i(vload)
 .endc
 .end

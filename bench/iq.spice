@@ -1,4 +1,8 @@
 ikaria iq: pad current at {vdd} in DC-force mode (tm = 010), LDO on and unloaded
+* current tolerance 100 pA: with the bridge idle, the 80 um Darlington devices
+* sit at zero bias, and their currents there do not settle to the 1 pA default,
+* which stops the run with a timestep too small on xa at slow_cold
+.option abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
 

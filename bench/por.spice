@@ -1,4 +1,8 @@
 ikaria por: force pad ramped 1.3 V to 0.8 V and back at 1 V/ms, mux reading VREG
+* current tolerance 100 pA: with the bridge idle, the 80 um Darlington devices
+* sit at zero bias, and their currents there do not settle to the 1 pA default,
+* which stops the run with a timestep too small on xa at slow_cold
+.option abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
 
@@ -21,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(atest) v(rst_n) v(vreg) i(vpad)
-tran 100n 1100u 0 500n
+tran 100n 1100u 0 100n
 wrdata por.dat v(atest) v(rst_n) v(vreg) i(vpad)
 .endc
 .end

@@ -4,6 +4,9 @@ ikaria rf_step: carrier ramped to +10 dBm in 1 us from an empty store
 .param available_dbm = {pin_dbm}
 .param source_amplitude = {sqrt(8 * 50 * 1m * pwr(10, available_dbm / 10))}
 .param carrier_rise = 1u
+* trapezoidal integration: gear at 50 ps damps the Q-of-20 match by some
+* percent of the port amplitude; trap at 50 ps stays within 0.3% of a 25 ps run
+.option method=trap
 .include bench/fixture/antenna.spice
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
@@ -25,8 +28,8 @@ xtag vreg tag_load current=10u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vrect) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
-tran 20p 2u 0 20p
-wrdata rf_step.dat v(vrect) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
+save v(vrect) v(vreg) v(rst_n) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
+tran 50p 2u 0 50p
+wrdata rf_step.dat v(vrect) v(vreg) v(rst_n) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
 .endc
 .end

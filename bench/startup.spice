@@ -1,4 +1,8 @@
 ikaria startup: pad ramped from 0 V to {vdd} in 10 us in DC-force mode, reset release
+* current tolerance 100 pA: with the bridge idle, the 80 um Darlington devices
+* sit at zero bias, and their currents there do not settle to the 1 pA default,
+* which stops the run with a timestep too small on xa at slow_cold
+.option abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
 

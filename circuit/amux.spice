@@ -16,12 +16,21 @@ xmnv vreg sel_vreg atest vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xmpv vreg sel_vreg_n atest vrect sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RF ports
-* The RF-side diffusion of each gate is its only load on the port when off,
-* about 1 fF, so these stay as small as the readback allows.
-xmna rfa sel_rfa atest vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpa rfa sel_rfa_n atest vrect sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnb rfb sel_rfb atest vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpb rfb sel_rfb_n atest vrect sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Kept small: when off, the PMOS conducts from the port to the grounded atest
+* at each peak above vrect, as a 1/40 copy of the upper leg that loses its
+* charge. The RF-side diffusions load each port with about 1 fF.
+xmna rfa sel_rfa atest vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpa rfa sel_rfa_n atest vrect sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnb rfb sel_rfb atest vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpb rfb sel_rfb_n atest vrect sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* atest held at vss while no channel is selected
+* Floating, atest was pumped by the off RF gates to the port peaks at +10 dBm
+* and then fed VREG through the off PMOS of the VREG gate. Held at vss, every
+* gate on the VREG side stays off.
+xmpd1 atest sel_vreg_n pd1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpd2 pd1 sel_rfa_n pd2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpd3 pd2 sel_rfb_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire load
 xcw_atest atest vss cparasitic c=20f

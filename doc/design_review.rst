@@ -66,7 +66,8 @@ done about it, and the bench figure that covers it. No limit was eased.
        an onset of 1.40 V. The run and ldo_off codes keep 1.25 V, and the clamp
        stays armed in every mode.
      - startup.pad_ua and readback.pad_ua at fast_hot (rows startup and
-       readback), and the decode check of lim_test for every code
+       readback); the decode of lim_test for every code waits for the
+       logic bench (logic.mismatches), which is not built yet
    * - DR6
      - Each port reaches VRECT plus one leg drop at +10 dBm, so M1 and the
        upper PMOS carry about 1.6 V across the channel, against the 1.5 V that
@@ -116,6 +117,19 @@ The LDO loop, the VREG and reset stacks, the readback, the quiescent current
 and the dropout closed on the review's arithmetic. The LDO needs a Miller
 capacitor of about 14 to 25 pF for 45 deg at no load.
 
+What simulation showed since
+----------------------------
+
+Two findings were judged on estimates that the first simulations proved wrong.
+The fix of DR2 over-reaches: on an empty store the Miller capacitor lifts the
+shunt gate with the rail, so the shunt turns on near a gate of 0.45 V and the
+rail stalls at 0.64 V even at +10 dBm (rf_step.vrect_final_v, own row
+carrier_step_rail, open in signoff/pending; doc/failures.md). The channel
+voltage of DR6 is higher than its estimate of 1.6 V: rf.stress_v reads 2.18 V
+at typical and 2.30 V at slow_cold, both at +10 dBm, because the port rises a
+full diode-connected PMOS drop above the rail. It stays open in
+signoff/pending (device-stress).
+
 Later change
 ------------
 
@@ -125,3 +139,11 @@ so the circuit is unchanged, and the loop benches break the loop there with a
 series AC source. The divider is the only load on the sense pin, a few megohm
 against the low impedance of the rail, so the series injection reads the loop
 gain without a correction. This change was not reviewed separately.
+
+The amux no longer leaves atest floating when no channel is selected: three
+series NMOS, gated by the select complements, hold it at vss (see
+doc/failures.md, atest pumped up by the off RF gates). Each RF gate's off
+diffusion still loads its port with about 1 fF. The bridge gained 2 Mohm
+keepers from xa and xb to vss, which carry nothing at the carrier because M2
+holds each node near vss. Neither change was reviewed by a separate reader;
+the rf bench at typical (rf.vreg_error_mv at +10 dBm) covers the first.

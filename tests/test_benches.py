@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import efficiency, iq, por, readback, rf, startup
+from measure import efficiency, iq, por, readback, rf, rf_step, startup
 from measure.data import MeasureError
 from tests.benchdata import figures, ramp, write
 
@@ -42,11 +42,51 @@ def test_rf_file_missing_fails(tmp_path):
         rf.main(["rf", str(tmp_path / "rf.dat")])
 
 
-def test_rf_file_with_a_column_missing_fails(tmp_path):
-    time, *columns = rf_waves()
-    write(tmp_path / "rf.dat", time, *columns[:-1])
+def column_missing_fails(tmp_path, module, name, waves):
+    time, *columns = waves
+    write(tmp_path / f"{name}.dat", time, *columns[:-1])
     with pytest.raises(MeasureError):
-        rf.main(["rf", str(tmp_path / "rf.dat")])
+        module.main([name, str(tmp_path / f"{name}.dat")])
+
+
+def test_rf_file_with_a_column_missing_fails(tmp_path):
+    column_missing_fails(tmp_path, rf, "rf", rf_waves())
+
+
+def step_waves(vrect_peak=1.30, rst_end=1.0):
+    time = np.linspace(0, 2e-6, 20001)
+    carrier = np.sin(2 * np.pi * 915e6 * time)
+    vrect = ramp(time, [(0, 0), (1e-6, vrect_peak), (1.5e-6, 1.26), (2e-6, 1.26)])
+    vreg = ramp(time, [(0, 0), (1e-6, 0.95), (2e-6, 1.0)])
+    rst_n = ramp(time, [(0, 0), (1.9e-6, 0), (1.95e-6, rst_end), (2e-6, rst_end)])
+    rfa = 0.5 * vrect + 0.7 * carrier
+    rfb = 0.5 * vrect - 0.7 * carrier
+    xa = -0.1 * np.clip(carrier, 0, None)
+    xb = -0.1 * np.clip(-carrier, 0, None)
+    return time, vrect, vreg, rst_n, rfa, rfb, xa, xb
+
+
+def test_rf_step_known_answers():
+    result = rf_step.figures(*step_waves())
+    assert result["vrect_max_v"] == pytest.approx(1.30, abs=1e-3)
+    assert result["vrect_final_v"] == pytest.approx(1.26, abs=1e-4)
+    assert result["vreg_final_v"] == pytest.approx(1.0, abs=1e-4)
+    assert result["reset_released"] == 1
+    # M1 on rfa near the rail's peak: its source rfa at 0.65 + 0.7 V, its gate xa at -0.1 V
+    assert result["stress_v"] == pytest.approx(0.65 + 0.7 + 0.1, abs=0.01)
+
+
+def test_rf_step_reset_held_low():
+    assert rf_step.figures(*step_waves(rst_end=0.02))["reset_released"] == 0
+
+
+def test_rf_step_peak_after_a_lower_ramp():
+    # the ramp tops out at 0.64 V and the settled rail at 1.26 V comes later
+    assert rf_step.figures(*step_waves(vrect_peak=0.64))["vrect_max_v"] == pytest.approx(1.26, abs=1e-3)
+
+
+def test_rf_step_file_with_a_column_missing_fails(tmp_path):
+    column_missing_fails(tmp_path, rf_step, "rf_step", step_waves())
 
 
 def por_waves(rise=0.90, fall=0.84):

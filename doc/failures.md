@@ -52,3 +52,65 @@ operating point is found, and fades it out over 10 ns as the carrier rises.
 With reltol = 1e-4 one microsecond of the whole circuit on the carrier took
 150 s. With reltol = 1e-3 it takes about 50 s, and the rail and VREG moved by
 under 7 mV in a 0.5 us comparison.
+
+## Gear integration damped the match
+
+With method=gear and a 50 to 100 ps step the port amplitude at 0 dBm read
+1.90 V against 2.035 V from a converged run: gear's numerical damping eats
+into a match with a loaded Q near 20. The RF decks (rf, rf_step, efficiency)
+now use trapezoidal integration with a 50 ps step, which stayed within 0.3%
+of a 25 ps run. The start table of the rf bench was measured again with it.
+
+## atest pumped up by the off RF gates, and VREG with it
+
+With no channel selected, atest floated. At +10 dBm the off transmission gates
+on rfa and rfb charged it toward the port peaks, and it then fed VREG through
+the off PMOS of the VREG gate: VREG rose to 1.055 V at typical. Three series
+NMOS now hold atest at vss while no channel is selected, and the RF gates are
+half as wide (NMOS 0.5 um, PMOS 1 um).
+
+## DC-force runs stopped with a timestep too small at slow_cold
+
+The por and readback runs at slow_cold stopped during the pad ramp, near a
+rail of 0.46 to 0.76 V, with "timestep too small" on the Darlington node xa.
+Nothing switched there; with the bridge idle the 80 um devices sit at zero
+bias and Newton did not meet the 1 pA current tolerance. Keepers on xa and xb,
+gmin, trapezoidal integration and a looser voltage tolerance did not help; a
+current tolerance of 100 pA in the DC-force decks did for readback, and por
+also needed a 100 ns step limit. 100 pA is a thousandth of the smallest bias
+current in the circuit.
+
+## Rail and VREG overshoot when the shunt starts from an idle gate
+
+In a 5 us run at -6 dBm started at 1.195 V with the shunt gate at vss, the
+rail rose to 1.36 V and VREG to 1.14 V before the limiter took over 3 us
+later: the limiter OTA slews at about 0.1 V/us, and the LDO cannot sink
+current, so VREG follows a rail that rises faster than about 20 mV/us. The rf
+bench now starts settled. The weakness itself is open (see signoff/pending).
+
+## Rail stalls at 0.64 V on an empty store, even at +10 dBm (open)
+
+rf_step (carrier ramped to +10 dBm in 1 us, store empty) ends with the rail at
+0.635 V at typical, so carrier_step (peak at most 1.32 V) is met only because
+the rail never rises. Cause: the limiter's 4 pF Miller capacitor is some 30
+times the shunt gate's own capacitance, so the gate follows vrect up; near a
+gate of 0.45 V the 45 um shunt takes all the bridge gives (1.48 mA at the
+stall), and neither the bias nor the OTA runs at 0.64 V to pull the gate
+down. Three fixes were simulated at typical, in rf_step, and none is in the
+circuit:
+
+1. A rail detector from a weak PMOS stack and an NMOS on the limiter tap,
+   driving a gate pull-down: the stack (five 0.15/10 um devices, then two)
+   gave nanoamps at a 0.6 V rail, lost to the NMOS, and hold stayed at 0 V.
+2. A threshold stack (NMOS on vrect over two diode-connected NMOS) against a
+   0.15/20 um load: in a DC sweep the output never fell below 0.45 V at
+   typical, so it would have held the gate at the operating point too.
+3. A bias-running detector (a copy of the limiter's bias PMOS into a diode,
+   mirrored against a long load): it releases only when the bias runs. As a
+   switch on the gate it freed the stall but the rail ran to 1.88 V; as a
+   1 to 7 uA current-limited pull-down the rail still ran to 1.86 V, because
+   the bias did not start until the rail passed about 1.8 V.
+
+The stall and the late bias start are one problem: a fix needs a bias that
+runs well below 0.6 V, or a clamp that works without it. It stays open in
+signoff/pending (carrier_step_rail).
