@@ -88,7 +88,10 @@ from PyPI first.
 | readback (leg 1) | 1.6 s |
 | ldo_loop (no extra load) | 1.2 s |
 
-CI_WALL
+The whole `.ci/run` took 671 s (11.2 minutes) of wall time on 8 cores, from
+a clean clone with an empty HOME, and ended with SIGNOFF OPEN. An earlier
+whole `signoff run` of the same circuits and benches took 12.9 minutes of
+wall time and 93.5 minutes of CPU time.
 
 ## Layout of the project
 
