@@ -1,8 +1,9 @@
 ikaria iq: pad current at {vdd} in DC-force mode (tm = 010), LDO on and unloaded
-* current tolerance 100 pA: with the bridge idle, the 80 um Darlington devices
-* sit at zero bias, and their currents there do not settle to the 1 pA default,
-* which stops the run with a timestep too small on xa at slow_cold
-.option abstol=100p
+* backward Euler (gear of order 1) and a current tolerance of 100 pA: without
+* them the DC-force runs stopped at slow_cold with a timestep too small on the
+* idle bridge (doc/failures.md). The pad moves at most 0.13 V/us, slow against
+* the 100 ns step, and 100 pA is a thousandth of the smallest bias current.
+.option maxord=1 abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
 

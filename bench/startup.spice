@@ -1,8 +1,9 @@
 ikaria startup: pad ramped from 0 V to {vdd} in 10 us in DC-force mode, reset release
-* current tolerance 100 pA: with the bridge idle, the 80 um Darlington devices
-* sit at zero bias, and their currents there do not settle to the 1 pA default,
-* which stops the run with a timestep too small on xa at slow_cold
-.option abstol=100p
+* backward Euler (gear of order 1) and a current tolerance of 100 pA: without
+* them the DC-force runs stopped at slow_cold with a timestep too small on the
+* idle bridge (doc/failures.md). The pad moves at most 0.13 V/us, slow against
+* the 100 ns step, and 100 pA is a thousandth of the smallest bias current.
+.option maxord=1 abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
 

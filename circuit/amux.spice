@@ -16,9 +16,9 @@ xmnv vreg sel_vreg atest vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xmpv vreg sel_vreg_n atest vrect sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RF ports
-* Kept small: when off, the PMOS conducts from the port to the grounded atest
-* at each peak above vrect, as a 1/40 copy of the upper leg that loses its
-* charge. The RF-side diffusions load each port with about 1 fF.
+* Kept small: an off PMOS still conducts from its port to atest at each port
+* peak above vrect, like a 1/40 copy of the upper leg, and that charge is lost
+* to vss. The RF-side diffusions load each port with about 1 fF.
 xmna rfa sel_rfa atest vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpa rfa sel_rfa_n atest vrect sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnb rfb sel_rfb atest vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -13,13 +13,6 @@ xm2a vss rfb xa vss sg13_lv_nmos w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.1u 
 xm1b vss xb rfb vss sg13_lv_nmos w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.1u pd=96.7u
 xm2b vss rfa xb vss sg13_lv_nmos w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.1u pd=96.7u
 
-* keepers on the Darlington gate nodes, about 2 Mohm
-* Without RF nothing else defines xa and xb, and in leg test or DC force a
-* floating node could couple up and turn M1 on. At the carrier they carry
-* nothing, since M2 holds the node near vss.
-xrka xa vss vss rhigh w=0.5u l=84u b=7
-xrkb xb vss vss rhigh w=0.5u l=84u b=7
-
 * upper legs, diode-connected PMOS, well on vrect
 * Wider PMOS gained nothing in efficiency at -6 dBm and only added capacitance.
 xmpa vrect vrect rfa vrect sg13_lv_pmos w=40u l=0.13u ng=8 as=7.6p ad=9.1p ps=43.0u pd=53.6u

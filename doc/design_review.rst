@@ -125,8 +125,8 @@ The fix of DR2 over-reaches: on an empty store the Miller capacitor lifts the
 shunt gate with the rail, so the shunt turns on near a gate of 0.45 V and the
 rail stalls at 0.64 V even at +10 dBm (rf_step.vrect_final_v, own row
 carrier_step_rail, open in signoff/pending; doc/failures.md). The channel
-voltage of DR6 is higher than its estimate of 1.6 V: rf.stress_v reads 2.18 V
-at typical and 2.30 V at slow_cold, both at +10 dBm, because the port rises a
+voltage of DR6 is higher than its estimate of 1.6 V: rf.stress_v reads 2.20 V
+at typical and 2.34 V at slow_cold, both at +10 dBm, because the port rises a
 full diode-connected PMOS drop above the rail. It stays open in
 signoff/pending (device-stress).
 
@@ -143,7 +143,6 @@ gain without a correction. This change was not reviewed separately.
 The amux no longer leaves atest floating when no channel is selected: three
 series NMOS, gated by the select complements, hold it at vss (see
 doc/failures.md, atest pumped up by the off RF gates). Each RF gate's off
-diffusion still loads its port with about 1 fF. The bridge gained 2 Mohm
-keepers from xa and xb to vss, which carry nothing at the carrier because M2
-holds each node near vss. Neither change was reviewed by a separate reader;
-the rf bench at typical (rf.vreg_error_mv at +10 dBm) covers the first.
+diffusion still loads its port with about 1 fF. The change was not reviewed
+by a separate reader; rf.vreg_error_mv at +10 dBm (rows regulation and clamp)
+covers it.

@@ -3,9 +3,7 @@ and whether the tag then starts (VREG and the reset at the end of the run)."""
 
 from measure.data import emit, read_columns, run, run_dir
 from measure import waveform
-from measure.rf import device_stress
-
-VREG_TARGET = 1.0
+from measure.rf import VREG_TARGET, device_stress
 
 
 def figures(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):

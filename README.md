@@ -22,7 +22,7 @@ subcircuit on the kit's sg13_lv devices, resistors and capacitors.
 ## Results
 
 Every figure below is from one whole `signoff run signoff/ikaria.toml` on
-2026-12-24, on the schematics with junction areas and estimated wire loads
+2026-12-24 (the run of the committed tree before CI), on the schematics with junction areas and estimated wire loads
 (marked schematic); nothing is extracted yet and the model is not built. The
 run column names the bench, corner and parameters of the run (build folder
 `build/signoff/ikaria/spec/BENCH/RUN`) that gave the worst value.
@@ -32,17 +32,17 @@ run column names the bench, corner and parameters of the run (build folder
 | main_typical | at most 50 mV | 2.80 mV | rf, tt, 0 dBm | schematic |
 | main_corners | at most 50 mV | 4.59 mV | rf, slow_cold, 0 dBm | schematic |
 | regulation | at most 50 mV | 18.7 mV | rf, slow_cold, -6 dBm | schematic (the row asks for the extracted core) |
-| regulation_mismatch | at most 50 mV | 8.92 mV | rf, tt, -6 dBm, sample 8 of 8 | schematic |
+| regulation_mismatch | at most 50 mV | 7.67 mV | rf, tt, -6 dBm, sample 8 of 8 | schematic |
 | clamp | at most 1.32 V | 1.270 V | rf, fast_hot, +10 dBm | schematic |
-| clamp_mismatch | at most 1.32 V | 1.270 V | rf, tt, +10 dBm, sample 7 of 8 | schematic |
+| clamp_mismatch | at most 1.32 V | 1.271 V | rf, tt, +10 dBm, sample 3 of 8 | schematic |
 | limiter_phase_margin | at least 45 deg | 58.1 deg | limiter_loop, fast_hot, 10 uA in the shunt | schematic |
 | efficiency | at least 15 % | 21.2 % | efficiency, tt, -6 dBm | schematic (the row asks for the extracted core) |
 | ldo_phase_margin | at least 45 deg | 64.3 deg | ldo_loop, tt, no extra load | schematic |
-| reset_rise | 0.85 to 0.95 V | 0.901 to 0.902 V | por, all three corners | schematic |
-| reset_hysteresis | at least 40 mV | 64.3 mV | por, fast_hot | schematic |
-| reset_rise_mismatch | 0.85 to 0.95 V | 0.892 to 0.907 V | por, tt, 30 samples | schematic |
-| reset_hysteresis_mismatch | at least 40 mV | 63.3 mV | por, tt, sample 2 of 30 | schematic |
-| startup | at most 100 us | 33.6 us | startup, slow_cold | schematic |
+| reset_rise | 0.85 to 0.95 V | 0.900 to 0.902 V | por, all three corners | schematic |
+| reset_hysteresis | at least 40 mV | 64.2 mV | por, fast_hot | schematic |
+| reset_rise_mismatch | 0.85 to 0.95 V | 0.896 to 0.908 V | por, tt, 30 samples | schematic |
+| reset_hysteresis_mismatch | at least 40 mV | 63.7 mV | por, tt, sample 13 of 30 | schematic |
+| startup | at most 100 us | 33.1 us | startup, slow_cold | schematic |
 | quiescent | at most 8 uA | 3.70 uA | iq, tt | schematic |
 | readback | at most 20 mV | 1.53 mV | readback, tt, leg 2 | schematic |
 | carrier_step (own) | at most 1.32 V | 0.635 V, met only because the rail stalls | rf_step, tt | schematic |
@@ -53,7 +53,7 @@ run column names the bench, corner and parameters of the run (build folder
 | logic_bench, logic_reset, flow_* | | not built | | |
 
 Other figures of the same run: the largest voltage across any bridge or shunt
-device (rf stress_v) is 2.18 V at typical and 2.30 V at slow_cold, both at
+device (rf stress_v) is 2.20 V at typical and 2.34 V at slow_cold, both at
 +10 dBm, above the 1.5 V that the lv devices allow; the shunt leaks 0.26 uA at
 a 1.20 V rail at fast_hot (limiter_loop shunt_leak_ua); the differential port
 amplitude is 2.09 V at -6 dBm, typical; the LDO-off rail is 1.03 V in the
@@ -78,20 +78,20 @@ from PyPI first.
 
 | bench | CPU time |
 |---|---|
-| rf (0 dBm) | 141 s |
-| rf_step | 129 s |
-| efficiency | 203 s |
-| por | 18 s |
-| startup | 5.5 s |
-| iq | 2.5 s |
-| limiter_loop (10 uA) | 2.0 s |
-| readback (leg 1) | 1.6 s |
-| ldo_loop (no extra load) | 1.2 s |
+| rf (0 dBm) | 143 s |
+| rf_step | 134 s |
+| efficiency | 234 s |
+| por | 23 s |
+| startup | 5.0 s |
+| iq | 4.0 s |
+| limiter_loop (10 uA) | 1.8 s |
+| readback (leg 1) | 2.7 s |
+| ldo_loop (no extra load) | 1.1 s |
 
-The whole `.ci/run` took 671 s (11.2 minutes) of wall time on 8 cores, from
-a clean clone with an empty HOME, and ended with SIGNOFF OPEN. An earlier
-whole `signoff run` of the same circuits and benches took 12.9 minutes of
-wall time and 93.5 minutes of CPU time.
+The whole `.ci/run` took CI_SECONDS of wall time on 8 cores, from a clean
+clone with an empty HOME, and ended with SIGNOFF OPEN. The whole
+`signoff run` that gave the table took 13.3 minutes of wall time and 93.2
+minutes of CPU time.
 
 ## Layout of the project
 

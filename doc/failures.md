@@ -1,6 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and its fix.
+Unless a bench run of signoff is named, the figures come from scratch runs
+made while designing, whose decks were not kept.
 
 ## Bias output to the limiter ran 45% above the core current
 
@@ -56,7 +58,7 @@ under 7 mV in a 0.5 us comparison.
 ## Gear integration damped the match
 
 With method=gear and a 50 to 100 ps step the port amplitude at 0 dBm read
-1.90 V against 2.035 V from a converged run: gear's numerical damping eats
+1.90 V against 2.035 V from a converged run (scratch rf runs at typical): gear's numerical damping eats
 into a match with a loaded Q near 20. The RF decks (rf, rf_step, efficiency)
 now use trapezoidal integration with a 50 ps step, which stayed within 0.3%
 of a 25 ps run. The start table of the rf bench was measured again with it.
@@ -65,24 +67,34 @@ of a 25 ps run. The start table of the rf bench was measured again with it.
 
 With no channel selected, atest floated. At +10 dBm the off transmission gates
 on rfa and rfb charged it toward the port peaks, and it then fed VREG through
-the off PMOS of the VREG gate: VREG rose to 1.055 V at typical. Three series
+the off PMOS of the VREG gate: VREG rose to 1.055 V (rf at typical, +10 dBm,
+before the fix). After it, the signoff run rf/tt_pin_dbm_10 reads 0.997 V. Three series
 NMOS now hold atest at vss while no channel is selected, and the RF gates are
 half as wide (NMOS 0.5 um, PMOS 1 um).
 
 ## DC-force runs stopped with a timestep too small at slow_cold
 
-The por and readback runs at slow_cold stopped during the pad ramp, near a
-rail of 0.46 to 0.76 V, with "timestep too small" on the Darlington node xa.
-Nothing switched there; with the bridge idle the 80 um devices sit at zero
-bias and Newton did not meet the 1 pA current tolerance. Keepers on xa and xb,
-gmin, trapezoidal integration and a looser voltage tolerance did not help; a
-current tolerance of 100 pA in the DC-force decks did for readback, and por
-also needed a 100 ns step limit. 100 pA is a thousandth of the smallest bias
-current in the circuit.
+The por and readback runs at slow_cold (signoff runs por/slow_cold,
+readback/slow_cold_leg_4, and some por mismatch samples) stopped during the
+pad ramp or at the reset's switching, with "timestep too small" on the
+Darlington node xa, at a step of 1e-19 s. The cause was not found. With M1
+removed the complaint moved to rfb, with M2 removed it stayed, and with the
+drain and source of M1 and M2 swapped it moved to rfa. 2 Mohm keepers on xa
+and xb, gmin, rshunt of 1e12, itl4, trapezoidal integration and a looser
+voltage tolerance did not help, and the keepers were taken out again. rshunt
+of 1e9 let one failing sample pass, but it puts 1 nS on every node, which is
+not small against the 100 nA bias branches. The DC-force decks (por, readback,
+startup, iq) now use backward Euler with a current tolerance of 100 pA and a
+100 ns step limit, which runs every nominal corner and every typical mismatch
+sample. Over 30 mismatch samples at slow_cold (signoff sim por --corner
+slow_cold, not part of signoff run, whose mismatch runs are at typical) one
+sample still stops, at the reset's release (24.3 us); gear with 100 pA alone
+left three.
 
 ## Rail and VREG overshoot when the shunt starts from an idle gate
 
-In a 5 us run at -6 dBm started at 1.195 V with the shunt gate at vss, the
+In a 5 us rf run at typical, -6 dBm, started at 1.195 V with the shunt gate
+near vss (the start table then in rf.spice), the
 rail rose to 1.36 V and VREG to 1.14 V before the limiter took over 3 us
 later: the limiter OTA slews at about 0.1 V/us, and the LDO cannot sink
 current, so VREG follows a rail that rises faster than about 20 mV/us. The rf
@@ -96,15 +108,17 @@ the rail never rises. Cause: the limiter's 4 pF Miller capacitor is some 30
 times the shunt gate's own capacitance, so the gate follows vrect up; near a
 gate of 0.45 V the 45 um shunt takes all the bridge gives (1.48 mA at the
 stall), and neither the bias nor the OTA runs at 0.64 V to pull the gate
-down. Three fixes were simulated at typical, in rf_step, and none is in the
-circuit:
+down. Three fixes were simulated at typical (scratch copies of rf_step, and a
+DC sweep for the second), and none is in the circuit:
 
 1. A rail detector from a weak PMOS stack and an NMOS on the limiter tap,
    driving a gate pull-down: the stack (five 0.15/10 um devices, then two)
    gave nanoamps at a 0.6 V rail, lost to the NMOS, and hold stayed at 0 V.
-2. A threshold stack (NMOS on vrect over two diode-connected NMOS) against a
-   0.15/20 um load: in a DC sweep the output never fell below 0.45 V at
-   typical, so it would have held the gate at the operating point too.
+2. A threshold stack, an NMOS on vrect over diode-connected NMOS. With one
+   diode and two 0.15/10 um loads, in rf_step, hold reached only 0.19 V at
+   the stall. With two diodes and one 0.15/20 um load, in a DC sweep at the
+   three corners, hold never fell below 0.45 V at typical, so it would have
+   held the gate at the operating point too.
 3. A bias-running detector (a copy of the limiter's bias PMOS into a diode,
    mirrored against a long load): it releases only when the bias runs. As a
    switch on the gate it freed the stall but the rail ran to 1.88 V; as a
