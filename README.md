@@ -88,10 +88,10 @@ from PyPI first.
 | readback (leg 1) | 2.7 s |
 | ldo_loop (no extra load) | 1.1 s |
 
-The whole `.ci/run` took CI_SECONDS of wall time on 8 cores, from a clean
-clone with an empty HOME, and ended with SIGNOFF OPEN. The whole
-`signoff run` that gave the table took 13.3 minutes of wall time and 93.2
-minutes of CPU time.
+The whole `.ci/run` took 774 s (12.9 minutes) of wall time on 8 cores, from a
+clean clone, and ended with SIGNOFF OPEN; an earlier clean-clone run with an
+empty HOME also passed. The whole `signoff run` that gave the table took 13.3
+minutes of wall time and 93.2 minutes of CPU time.
 
 ## Layout of the project
 
