@@ -3,6 +3,7 @@ ikaria efficiency: -6 dBm carrier, LDO off (tm = 001), 20 kohm on the rail
 .param available_dbm = {pin_dbm}
 .param source_amplitude = {sqrt(8 * 50 * 1m * pwr(10, available_dbm / 10))}
 .param carrier_rise = 5n
+.func envelope(t) {source_amplitude * min(1, t / carrier_rise)}
 * trapezoidal integration: gear at 50 ps damps the Q-of-20 match by some
 * percent of the port amplitude; trap at 50 ps stays within 0.3% of a 25 ps run
 .option method=trap

@@ -4,6 +4,7 @@ ikaria rf_step: carrier ramped to +10 dBm in 1 us from an empty store
 .param available_dbm = {pin_dbm}
 .param source_amplitude = {sqrt(8 * 50 * 1m * pwr(10, available_dbm / 10))}
 .param carrier_rise = 1u
+.func envelope(t) {source_amplitude * min(1, t / carrier_rise)}
 * trapezoidal integration: gear at 50 ps damps the Q-of-20 match by some
 * percent of the port amplitude; trap at 50 ps stays within 0.3% of a 25 ps run
 .option method=trap
@@ -19,7 +20,7 @@ xpad0 tm0 open_pad
 xpadt atest open_pad
 vrefs vref_src 0 dc {vref}
 rref vref_src vref 10k
-xtag vreg tag_load current=10u
+xtag vreg tag_core
 
 * empty store: the rail and every node start at 0 V
 .ic v(vrect)=0 v(vreg)=0

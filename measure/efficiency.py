@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure.data import MeasureError, emit, parameter, read_columns, run, run_dir
-from measure import waveform
+from measure import settle, waveform
 
 SETTLED = 1e-6
 
@@ -17,13 +17,13 @@ def figures(time, vrect, iload, pin_dbm):
     load_power = waveform.time_mean(time, vrect * iload, last)
     if load_power <= 0:
         raise MeasureError("no power reaches the load")
-    half = time[-1] - SETTLED / 2
-    slope = (waveform.time_mean(time, vrect, half) - waveform.time_mean(time, vrect, last, half)) / (SETTLED / 2)
+    load_current = waveform.time_mean(time, iload, last)
+    store_current = settle.require_settled("vrect", time, vrect, settle.STORE_F, load_current, last)
     return {
         "efficiency_pct": 100 * load_power / available_power(pin_dbm),
         "load_power_uw": 1e6 * load_power,
         "vrect_mean_v": waveform.time_mean(time, vrect, last),
-        "vrect_slope_mv_per_us": 1e-3 * slope,
+        "store_current_ua": 1e6 * store_current,
     }
 
 

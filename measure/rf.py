@@ -1,10 +1,12 @@
 """Figures of the rf bench: regulation, clamp, ports and device stress."""
 
 from measure.data import emit, read_columns, run, run_dir
-from measure import waveform
+from measure import settle, waveform
 
 VREG_TARGET = 1.0
 SETTLED = 1e-6
+# the bench's tag load, the least that the rail and vreg can carry
+TAG_LOAD = 10e-6
 
 
 def device_stress(time, vrect, rfa, rfb, xa, xb, start):
@@ -17,6 +19,14 @@ def device_stress(time, vrect, rfa, rfb, xa, xb, start):
         (vrect, zero),  # shunt, whose gate lies between its drain and source
     ]
     return max(waveform.largest_difference(time, nodes, start) for nodes in devices)
+
+
+def require_settled(time, vrect, vreg, start, rail_load=TAG_LOAD, vreg_load=TAG_LOAD):
+    """Fail a run whose store or vreg still moves over the measuring window."""
+    return {
+        "store_current_ua": 1e6 * settle.require_settled("vrect", time, vrect, settle.STORE_F, rail_load, start),
+        "vreg_cap_current_ua": 1e6 * settle.require_settled("vreg", time, vreg, settle.VREG_F, vreg_load, start),
+    }
 
 
 def figures(time, vrect, vreg, rfa, rfb, xa, xb, rst_n):
@@ -34,6 +44,7 @@ def figures(time, vrect, vreg, rfa, rfb, xa, xb, rst_n):
     result["xb_min_v"], result["xb_max_v"] = waveform.extreme(time, xb, last)
     result["stress_v"] = device_stress(time, vrect, rfa, rfb, xa, xb, start)
     result["reset_released"] = float(waveform.extreme(time, rst_n, last)[0] > 0.5 * VREG_TARGET)
+    result.update(require_settled(time, vrect, vreg, last))
     return result
 
 

@@ -1,9 +1,11 @@
-"""Figures of the rf_step bench: peak rail and device stress on carrier arrival,
-and whether the tag then starts (VREG and the reset at the end of the run)."""
+"""Figures of the rf_step and rf_start benches: a carrier that ramps up on an
+empty store, the peak rail and device stress on its arrival, and whether the
+tag then starts."""
 
-from measure.data import emit, read_columns, run, run_dir
-from measure import waveform
-from measure.rf import VREG_TARGET, device_stress
+from measure.data import MeasureError, emit, read_columns, run, run_dir
+from measure import settle, waveform
+from measure.por import reset_edges
+from measure.rf import SETTLED, TAG_LOAD, VREG_TARGET, device_stress
 
 
 def figures(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
@@ -18,10 +20,25 @@ def figures(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
     }
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else run_dir() / "rf_step.dat"
-    for name, value in figures(*read_columns(path, 7)).items():
-        emit(name, value)
+def start_up(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
+    """Arrival figures, then the last release of the reset and the settled VREG."""
+    result = figures(time, vrect, vreg, rst_n, rfa, rfb, xa, xb)
+    rises = reset_edges(time, rst_n, vreg, +1, time[0])
+    if not rises or not result["reset_released"]:
+        raise MeasureError("the reset is not released by the end of the run")
+    last = time[-1] - SETTLED
+    if rises[-1] > last:
+        raise MeasureError("the reset is released inside the last microsecond, so VREG cannot be judged")
+    result["release_us"] = 1e6 * rises[-1]
+    result["vreg_error_mv"] = 1000 * waveform.worst_deviation(time, vreg, VREG_TARGET, last)
+    result["vreg_cap_current_ua"] = 1e6 * settle.require_settled("vreg", time, vreg, settle.VREG_F, TAG_LOAD, last)
+    return result
+
+
+def main(argv, name="rf_step", measure=figures):
+    path = argv[1] if len(argv) > 1 else run_dir() / f"{name}.dat"
+    for key, value in measure(*read_columns(path, 7)).items():
+        emit(key, value)
 
 
 if __name__ == "__main__":

@@ -1,16 +1,18 @@
 import numpy as np
 import pytest
 
-from measure import efficiency, iq, por, readback, rf, rf_step, startup
+from measure import efficiency, iq, por, readback, rf, rf_power_step, rf_step, startup
 from measure.data import MeasureError
 from tests.benchdata import figures, ramp, write
 
 
-def rf_waves(vreg_step=0.0):
+def rf_waves(vreg_step=0.0, vrect_drift=0.0, vreg_drift=0.0):
     time = np.linspace(2e-6, 4e-6, 40001)
     carrier = np.sin(2 * np.pi * 915e6 * time)
-    vrect = 1.26 + 0.01 * carrier
-    vreg = 1.0 + np.where(time > 3.5e-6, vreg_step, 0.0)
+    # drifts in V/us over the whole run
+    vrect = 1.26 + 0.01 * carrier + vrect_drift * 1e6 * (time - 3e-6)
+    # a 50 ns dip or bump centred in the measuring window, so it moves no slope
+    vreg = 1.0 + np.where((time > 3.475e-6) & (time < 3.525e-6), vreg_step, 0.0) + vreg_drift * 1e6 * (time - 3e-6)
     rfa = 0.63 + 0.8 * carrier
     rfb = 0.63 - 0.8 * carrier
     xa = -0.1 * np.clip(carrier, 0, None)
@@ -35,6 +37,25 @@ def test_rf_known_answers():
 def test_rf_error_sign_either_way():
     assert rf.figures(*rf_waves(vreg_step=0.02))["vreg_error_mv"] == pytest.approx(20, abs=0.01)
     assert rf.figures(*rf_waves(vreg_step=-0.02))["vreg_error_mv"] == pytest.approx(20, abs=0.01)
+
+
+def test_rf_settled_run_reports_its_capacitor_currents():
+    result = rf.figures(*rf_waves(vrect_drift=0.5e-3, vreg_drift=-0.5e-3))
+    # 0.5 mV/us on the 200 pF store and on the 120 pF at vreg
+    assert result["store_current_ua"] == pytest.approx(0.1, rel=0.05)
+    assert result["vreg_cap_current_ua"] == pytest.approx(-0.06, rel=0.05)
+
+
+@pytest.mark.parametrize("drift", [3e-3, -3e-3])
+def test_rf_run_on_a_drifting_store_fails(drift):
+    with pytest.raises(MeasureError):
+        rf.figures(*rf_waves(vrect_drift=drift))
+
+
+@pytest.mark.parametrize("drift", [3e-3, -3e-3])
+def test_rf_run_with_vreg_drifting_fails(drift):
+    with pytest.raises(MeasureError):
+        rf.figures(*rf_waves(vreg_drift=drift))
 
 
 def test_rf_file_missing_fails(tmp_path):
@@ -178,7 +199,16 @@ def test_efficiency_of_a_known_load():
     result = efficiency.figures(time, vrect, iload, -6.0)
     # 50 uW of 251.2 uW available
     assert result["efficiency_pct"] == pytest.approx(100 * 50e-6 / 251.19e-6, rel=1e-3)
-    assert result["vrect_slope_mv_per_us"] == pytest.approx(0, abs=0.5)
+    assert result["store_current_ua"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("drift", [10e-3, -10e-3])
+def test_efficiency_on_a_drifting_store_fails(drift):
+    # 10 mV/us on 200 pF is 2 uA, 4% of the 50 uA load
+    time = np.linspace(2e-6, 4e-6, 20001)
+    vrect = 1.0 + drift * 1e6 * (time - 3e-6)
+    with pytest.raises(MeasureError):
+        efficiency.figures(time, vrect, vrect / 20e3, -6.0)
 
 
 def test_efficiency_needs_its_power(monkeypatch, tmp_path):
@@ -195,3 +225,76 @@ def test_efficiency_from_file(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_PIN_DBM", "-6")
     efficiency.main(["efficiency", str(tmp_path / "efficiency.dat")])
     assert figures(capsys.readouterr().out)["efficiency_pct"] == pytest.approx(19.905, abs=0.01)
+
+
+def start_waves(release=6e-6, vreg_end=1.0, vreg_drift=0.0):
+    time = np.linspace(0, 12e-6, 120001)
+    carrier = np.sin(2 * np.pi * 915e6 * time)
+    vrect = ramp(time, [(0, 0), (5e-6, 1.25), (12e-6, 1.25)])
+    vreg = ramp(time, [(0, 0), (5e-6, 0.95), (8e-6, vreg_end), (12e-6, vreg_end)]) + vreg_drift * 1e6 * (time - 11e-6).clip(0)
+    rst_n = np.where(time > release, vreg, 0.0)
+    rfa = 0.5 * vrect + 0.6 * carrier
+    rfb = 0.5 * vrect - 0.6 * carrier
+    xa = -0.1 * np.clip(carrier, 0, None)
+    xb = -0.1 * np.clip(-carrier, 0, None)
+    return time, vrect, vreg, rst_n, rfa, rfb, xa, xb
+
+
+def test_rf_start_known_answers():
+    result = rf_step.start_up(*start_waves(vreg_end=0.97))
+    assert result["release_us"] == pytest.approx(6.0, abs=0.01)
+    assert result["vreg_error_mv"] == pytest.approx(30, abs=0.1)
+    assert result["vrect_final_v"] == pytest.approx(1.25, abs=1e-4)
+
+
+def test_rf_start_release_is_the_last_rising_edge():
+    time, vrect, vreg, rst_n, *ports = start_waves(release=3e-6)
+    # a glitch at 1 us before the true release at 3 us
+    rst_n = np.where((time > 1e-6) & (time < 1.2e-6), vreg + 0.5, rst_n)
+    assert rf_step.start_up(time, vrect, vreg, rst_n, *ports)["release_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_rf_start_never_released_fails():
+    with pytest.raises(MeasureError):
+        rf_step.start_up(*start_waves(release=13e-6))
+
+
+def test_rf_start_released_in_the_last_microsecond_fails():
+    with pytest.raises(MeasureError):
+        rf_step.start_up(*start_waves(release=11.5e-6))
+
+
+@pytest.mark.parametrize("drift", [3e-3, -3e-3])
+def test_rf_start_with_vreg_still_moving_fails(drift):
+    with pytest.raises(MeasureError):
+        rf_step.start_up(*start_waves(vreg_drift=drift))
+
+
+def power_step_waves(vreg_bump=0.0, vrect_bump=0.0):
+    time = np.linspace(0, 5e-6, 100001)
+    carrier = np.sin(2 * np.pi * 915e6 * time)
+    vrect = 1.25 + ramp(time, [(0, 0), (1e-6, 0), (1.5e-6, vrect_bump), (2.5e-6, 0), (5e-6, 0)]) + 0.005 * carrier
+    vreg = 1.0 + ramp(time, [(0, 0), (1e-6, 0), (1.6e-6, vreg_bump), (2.6e-6, 0), (5e-6, 0)])
+    rst_n = vreg.copy()
+    rfa = 0.6 + 0.8 * carrier
+    rfb = 0.6 - 0.8 * carrier
+    xa = -0.1 * np.clip(carrier, 0, None)
+    xb = -0.1 * np.clip(-carrier, 0, None)
+    return time, vrect, vreg, rst_n, rfa, rfb, xa, xb
+
+
+@pytest.mark.parametrize("bump", [0.04, -0.07])
+def test_rf_power_step_sees_a_bump_either_way(bump):
+    result = rf_power_step.figures(*power_step_waves(vreg_bump=bump, vrect_bump=0.06))
+    assert result["vreg_error_mv"] == pytest.approx(1000 * abs(bump), abs=0.1)
+    assert result["vrect_max_v"] == pytest.approx(1.315, abs=1e-3)
+
+
+def test_rf_power_step_ignores_the_start():
+    time, vrect, vreg, *rest = power_step_waves()
+    vreg = np.where(time < 20e-9, 0.5, vreg)
+    assert rf_power_step.figures(time, vrect, vreg, *rest)["vreg_error_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_rf_power_step_file_with_a_column_missing_fails(tmp_path):
+    column_missing_fails(tmp_path, rf_power_step, "rf_power_step", power_step_waves())
