@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps demo test unit signoff clean
+.PHONY: all deps demo test unit signoff crossings clean
 
 all: demo
 
@@ -26,6 +26,22 @@ signoff: deps
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 test: unit signoff
+
+# each block's shortest bench once at the crossings of the ranges, outside CI;
+# the benches run side by side, each over the corners in turn
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := startup por iq limiter_loop ldo_loop readback rf_step
+crossings: deps
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSING_CORNERS); do \
+			signoff sim crossings/ikaria.toml $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$bench.$$corner.log 2>&1 \
+				|| echo "$$bench $$corner: signoff sim failed" >> build/crossings/failed; \
+		done ) & \
+	done; wait
+	@grep -h "^[a-z_]* [a-z_]*[ :]" build/crossings/*.log | grep -v "^row " || true
+	@if [ -s build/crossings/failed ]; then cat build/crossings/failed; exit 1; fi
 
 clean:
 	rm -rf build

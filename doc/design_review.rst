@@ -146,3 +146,163 @@ doc/failures.md, atest pumped up by the off RF gates). Each RF gate's off
 diffusion still loads its port with about 1 fF. The change was not reviewed
 by a separate reader; rf.vreg_error_mv at +10 dBm (rows regulation and clamp)
 covers it.
+
+Second review: start-up, settling, stress and steps
+---------------------------------------------------
+
+A second reading of the plan, again without simulation, raised four cases.
+Each was then run on the first cut, and each held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR11
+     - A tag starting in a weak field. With the store empty and -6 dBm
+       applied, the limiter's Miller capacitor lifts the shunt gate with the
+       rail before the bias runs, and the shunt takes all the bridge gives.
+       Seen in rf_start at typical: the rail stalls at 0.44 V.
+     - high
+     - A bias-free hold on the shunt gate, released on rail level, and a
+       bias start-up that runs on a carrier ramp (see DR15).
+     - rf_start.release_us and rf_start.vreg_error_mv at typical and
+       slow_cold (own rows cold_start_release and cold_start_regulation)
+   * - DR12
+     - RF runs passing on stored charge. Started at 1.20 V, a 200 pF store
+       that supplies 7 uA of a 15 uA load falls 35 mV/us, and VREG still
+       passes after 4 us. Efficiency has the same hazard.
+     - high
+     - rf, efficiency and rf_power_step fail their measure unless the
+       store's C dV/dt over the measuring window is within 2% of the rail's
+       load, and VREG's likewise. For rf the load is taken as the 10 uA tag
+       alone, which is stricter than the true rail load.
+     - measure/settle.py and its tests; every RF run of signoff run
+   * - DR13
+     - Bridge devices above their rating at +10 dBm. The ports rise a full
+       PMOS drop above the rail, and nothing limits the port swing.
+       rf.stress_v reads 2.20 V at typical and 2.34 V at slow_cold.
+     - high
+     - Open (see signoff/pending, device-stress). Port shunts driven from the
+       shunt gate would need about 6,000 um a port, far beyond the 0.15 pF
+       input budget (DR19).
+     - rf.stress_v at +10 dBm, every corner (own row device_stress)
+   * - DR14
+     - VREG following a fast rise of the rail. The LDO's Miller capacitor
+       ties the pass gate to VREG, and a 0.4 uA OTA corrects only about
+       20 mV/us. In rf_power_step at typical (-6 to +10 dBm in 1 us) VREG
+       peaked at 1.13 V.
+     - high
+     - Current-buffer compensation: the capacitor from VREG drives the
+       cascode source of the OTA, and the pass gate keeps only its own
+       capacitance to the rail.
+     - rf_power_step.vreg_error_mv, both directions, typical and slow_cold
+       (own rows power_step_up and power_step_down)
+
+Review of the start-up, limiter and LDO changes
+-----------------------------------------------
+
+The changes of DR11 to DR14 were given to a reviewer who had no part in
+them, together with the specification and the plan. The reviewer worked from
+short scratch simulations (some with ideal stand-ins, which stay out of the
+product) and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR15
+     - Limiter slew too low for a carrier step. At slow_cold from -6 to
+       +10 dBm in 1 us, the peak rail was 1.438 V with today's 0.1 V/us,
+       1.342 V with ten times the tail and 1.317 V with forty times (16 uA).
+       A replica of the shunt current adds nothing on the way up, because the
+       shunt carries only 3.7 uA at a 0.40 V gate.
+     - high
+     - An error-driven boost of the limiter amplifier that costs no static
+       current at idle.
+     - rf_power_step.vrect_max_v, typical and slow_cold (own rows
+       power_step_up_clamp and power_step_down_clamp)
+   * - DR16
+     - Hold-off released when the bias runs. After release the 4 pF Miller
+       capacitor lifts the gate with the rail (about 10 uA of injection at the
+       +10 dBm arrival rate of 2.6 V/us), so the rail clamps 0.3 to 0.45 V
+       above the release level. An early release at fast_hot (0.45 V) left the
+       rail at 1.106 V after 2 us with no reset release.
+     - medium
+     - Release on rail level, referred to vref.
+     - rf_step.vrect_final_v at every corner (own row carrier_step_rail)
+   * - DR17
+     - Carrier falling from +10 to -6 dBm in 1 us at slow_cold. The shunt
+       stays on, the rail falls from 1.262 to 1.094 V and VREG to 0.873 V,
+       near the 0.84 V reset threshold.
+     - high
+     - A sink path in the limiter amplifier for large shunt currents, and the
+       LDO change of DR14. The power-step run lasts until VREG has turned
+       back and the settled check passes.
+     - rf_power_step at to_dbm = -6 (own rows power_step_down and
+       power_step_down_clamp)
+   * - DR18
+     - The plan's route to 1.5 V of device stress by smaller leg drops. At
+       slow_cold the upper PMOS needs about 0.4 V of threshold offset, while
+       at fast_hot even 0.25 V makes the blocking devices leak 33 uA (PMOS)
+       and 82 uA (M1), more than the 38 uA that the bridge rectifies at
+       -6 dBm.
+     - medium
+     - Not taken. An offset would have to follow the threshold voltage to
+       about 30 mV at every corner.
+     - rf.stress_v (own row device_stress)
+   * - DR19
+     - Port shunts on the shunt gate. Holding the -6 dBm port amplitude at
+       +10 dBm needs about 750 ohm across the ports, but at the shunt gate's
+       0.33 V each port shunt would need about 6,000 um (3.6 pF). A 100 um
+       trial gave 1.89 V of stress and a rising amplitude. The port shunts
+       also conduct like a lower leg, which lifts the port waveform.
+     - high
+     - Port shunts need a drive of their own, ahead of the main shunt.
+       Not built yet.
+     - rf.stress_v (own row device_stress)
+   * - DR20
+     - Port shunts in leg test. A port shunt whose source falls below vss
+       conducts beside M1 whatever its gate does, so the lower-leg drop read
+       26 mV (typical) to 40 mV (fast_hot) low, while the readback error row
+       still passes.
+     - medium
+     - Holds for any port shunt to vss. Not built yet.
+     - readback.leg_drop_v against the bridge alone, once port shunts exist
+   * - DR21
+     - A cascode on one side of the LDO amplifier shifts VREG by 10 to 23 mV
+       at no load, because the pair's drains no longer match.
+     - medium
+     - Cascodes on both sides of the pair. ldo_loop fails unless VREG lies
+       within 15 mV of 1.0 V.
+     - ldo_loop.vreg_v, every corner (row ldo_phase_margin runs it)
+   * - DR22
+     - The settled check fails the settled slow_cold run at -6 dBm: the rail
+       rises 3.3 mV/us (0.65 uA) and VREG 2.6 mV/us (0.31 uA).
+     - medium
+     - The start of the RF benches settles the rail before the measuring
+       window at each corner.
+     - every RF run of signoff run
+   * - DR23
+     - measure/loop.py read only the first unity crossing, so a loop gain
+       with a peak of 2 at 1 MHz and -178 deg read 89.8 deg.
+     - low
+     - The worst phase margin over every unity crossing, and the gain margin
+       beside it, with that case among the tests.
+     - tests/test_loop.py
+   * - DR24
+     - CPU time. rf_start needs about 12 us of carrier (about 10 CPU minutes
+       a run), and the power steps and longer settling add more.
+     - low
+     - Corners of the long runs limited to typical and slow_cold, and CI
+       timed on a clean clone.
+     - the CI time in the README

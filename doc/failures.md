@@ -91,6 +91,26 @@ slow_cold, not part of signoff run, whose mismatch runs are at typical) one
 sample still stops, at the reset's release (24.3 us); gear with 100 pA alone
 left three.
 
+Three more attempts looked for the cause, each over the same 30 mismatch
+samples at slow_cold (signoff sim por --samples 30, run folders not kept). In
+the failing sample 9 the RF ports idle at 2.7 mV through the tester's 1 Gohm
+channels, so M2a is off and xa floats at 1.4 mV, and the run stops exactly at
+the reset's release (rst_n rising, 24.25 us).
+
+1. Keepers of about 1.9 Mohm rhigh from xa and xb to vss: two of the 30
+   samples stopped, still on xa and still at the release. A floating node is
+   therefore not the cause.
+2. The idle channels returned to 0.6 V instead of 0 V: the ports then sat at
+   0.21 V and xa at 81 uV with M2a weakly on, and again two samples stopped on
+   xa, one at the release in the ramp back up (665 us).
+3. In sample 9 alone, a keeper, a 1 Mohm idle channel, M1 or M2 removed, or
+   reltol = 1e-4 each let the run finish, so no single element is to blame.
+
+Every stop falls on the reset's release, on the node between a Darlington
+pair whose drain-source voltage sits within a millivolt of zero. Our best
+reading is a Newton iteration that cannot settle that node while the release
+edge moves the rail, and it stays open in signoff/pending (por-convergence).
+
 ## Rail and VREG overshoot when the shunt starts from an idle gate
 
 In a 5 us rf run at typical, -6 dBm, started at 1.195 V with the shunt gate
