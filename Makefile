@@ -2,23 +2,37 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps demo test unit signoff clean
+# the kit's PCells run in a Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := build/layout/bridge.gds
+
+.PHONY: all deps demo test unit layout signoff clean
 
 all: demo
 
 # Python packages the measurement scripts import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 # whole circuit at typical, 0 dBm: VRECT, VREG and the reset state
 demo: deps
 	signoff sim signoff/ikaria.toml rf --corner tt --at pin_dbm=0 --samples 0
 
+# drawn blocks, from their scripts in layout/
+layout: $(LAYOUTS)
+
+# IHP's PCell library writes its preprocessed code to TMPDIR under fixed names, so two
+# builds at once (planted faults run in parallel copies) need a folder each.
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout/pcells-$*
+	TMPDIR=$(abspath build/layout/pcells-$*) $(LAYOUT_PYTHON) $< $@
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; SIGNOFF OPEN (all misses pending) passes
-signoff: deps
+signoff: deps layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \

@@ -28,10 +28,4 @@ xcs6 vrect vss cap_cmim w=129u l=129u
 xcs7 vrect vss cap_cmim w=129u l=129u
 xcs8 vrect vss cap_cmim w=129u l=129u
 
-* estimated wire load
-xcw_rfa rfa vss cparasitic c=8f
-xcw_rfb rfb vss cparasitic c=8f
-xcw_xa xa vss cparasitic c=3f
-xcw_xb xb vss cparasitic c=3f
-xcw_vrect vrect vss cparasitic c=30f
 .ends bridge
