@@ -243,8 +243,8 @@ def leg(layout):
 
 
 def crossover(draw, other):
-    """Each leg's M2 gates to the other leg's port. Both paths are 16.1 um across and 1.2 um up
-    or down on Metal3, but they cannot mirror each other, so the second runs one track higher."""
+    """Each leg's M2 gates to the other leg's port, on Metal3. Mirror images would meet on the
+    axis, so the path to rfa runs one track above the path to rfb; both are 15.5 um across."""
     y1, y2 = other
     start, land = ROW_END, (TRUNK[0] + TRUNK[1]) / 2
     # left gates to rfb
