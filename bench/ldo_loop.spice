@@ -36,19 +36,17 @@ op
 let vreg_v = v(vreg)
 * quiescent current: rail current less what leaves vreg into the loads
 let iq_ldo_ua = 1e6 * (i(vmrail) - i(vmload))
-if (vreg_v > 0.5) & (vreg_v < 1.5)
-  echo "vreg_v = $&vreg_v"
-else
-  echo "ldo_loop: VREG of $&vreg_v V is out of range"
-end
-if (iq_ldo_ua > 0) & (iq_ldo_ua < 50)
-  echo "iq_ldo_ua = $&iq_ldo_ua"
-else
-  echo "ldo_loop: quiescent current of $&iq_ldo_ua uA is out of range"
-end
 
-ac dec 20 10 1g
-wrdata loop.dat v(vreg) v(sense)
+* loop gain, only at a set point within 15 mV of 1.0 V
+* Without loop.dat the post script fails, so a missed set point cannot pass.
+if (abs(vreg_v - 1.0) <= 0.015) & (iq_ldo_ua > 0) & (iq_ldo_ua < 50)
+  echo "vreg_v = $&vreg_v"
+  echo "iq_ldo_ua = $&iq_ldo_ua"
+  ac dec 20 10 1g
+  wrdata loop.dat v(vreg) v(sense)
+else
+  echo "ldo_loop: VREG of $&vreg_v V or quiescent current of $&iq_ldo_ua uA out of range"
+end
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* ldo: 1.0 V regulator, weak-inversion OTA driving a PMOS pass device
+* ldo: 1.0 V regulator, cascoded weak-inversion OTA driving a PMOS pass device
 .subckt ldo vrect vref ib en vreg sense vss
 
 * bias, 100 nA in, 400 nA tail
@@ -8,14 +8,29 @@ xmntail tail_en ib vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12
 * en low opens the tail
 xmnen tail en tail_en vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* cascode bias, tied to the tail
+* A copy of the reference (23 nA at typical) feeds two long NMOS in series from
+* vcas to the tail. Their drop, less the Vgs of the wide cascodes, holds the pair
+* drains 90 mV (slow_cold) to 220 mV (fast_hot) above the tail, which leaves the
+* pass gate room to fall to 0.54 V for 30 uA at a 1.10 V rail. The current
+* returns through the tail, so the pair gets that much less.
+xmnpb pb ib vss vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmppb pb pb vrect vrect sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpcs vcas pb vrect vrect sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmng1 vcas vcas gstack vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmng2 gstack vcas tail vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * input pair, weak inversion, long for matching
-xmnfb mirror fb tail vss sg13_lv_nmos w=12u l=5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xmnref gate vref tail vss sg13_lv_nmos w=12u l=5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmnfb dfb fb tail vss sg13_lv_nmos w=12u l=5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmnref dref vref tail vss sg13_lv_nmos w=12u l=5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* cascodes, both sides
+* Both pair drains sit one cascode Vgs below vcas, so they match. The
+* compensation capacitor drives dref, the low-impedance source of its cascode.
+xmncfb mirror vcas dfb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmncref gate vcas dref vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * mirror load
-* Sized so that its Vsg is close to the pass gate's drive at mid load. The two
-* drains then sit near the same voltage, which removes most of the systematic
-* offset of a pair whose gm/gds is only about 40.
 xmpmir mirror mirror vrect vrect sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpout gate mirror vrect vrect sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -25,11 +40,21 @@ xmpoff gate en vrect vrect sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * pass device, 30 uA at 100 mV dropout slow_cold
 xmpass vreg gate vrect vrect sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* Miller capacitor, 20 pF, bottom plate on vreg
-* No nulling resistor: the right-half-plane zero gm_pass/Cc lies above 300 kHz,
-* ten times the unity-gain frequency even at no load.
-xcc1 gate vreg cap_cmim w=81.65u l=81.65u
-xcc2 gate vreg cap_cmim w=81.65u l=81.65u
+* compensation, 5 pF from vreg to the cascode source
+* The pass gate keeps only its own capacitance, mostly to vrect, so it follows
+* a fast rail step instead of being held to vreg.
+xcc vreg dref cap_cmim w=57.7u l=57.7u
+
+* dref clamp
+* A fast rise of vreg (start-up) pushes more current into dref than the pair
+* sinks. The cascode turns off and dref would then climb with vreg and store
+* the error on the capacitor, which the pair's 200 nA removes only slowly. The
+* replica sets clampb one PMOS drop below dfb, so the clamp conducts from about
+* 100 mV above the balanced level. Replica and clamp match, so their 15 nA
+* leave the pair balanced.
+xmnr clampb ib vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpr clampb clampb dfb dfb sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpcl vss clampb dref dref sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * divider, five 200 kohm segments, tap at 0.6
 * Wide rhigh keeps the ratio within 5 mV (3 sigma) at VREG.
@@ -49,4 +74,9 @@ xcl4 vreg vss cap_cmim w=129.1u l=129.1u
 xcw_fb fb vss cparasitic c=5f
 xcw_gate gate vss cparasitic c=5f
 xcw_tail tail vss cparasitic c=2f
+xcw_dfb dfb vss cparasitic c=3f
+xcw_dref dref vss cparasitic c=5f
+xcw_vcas vcas vss cparasitic c=4f
+xcw_pb pb vss cparasitic c=2f
+xcw_clampb clampb vss cparasitic c=2f
 .ends ldo
