@@ -1,9 +1,11 @@
-"""Phase margin of a loop broken by a series voltage source.
+"""Phase and gain margins of a loop broken by a series voltage source.
 
 The bench puts an AC source in series between the returned node and the
 sense input, so the sense node carries the injection and the loop gain is
 T = -V(returned) / V(sense).  Usage: python3 -m measure.loop [FILE]
 """
+
+import sys
 
 import numpy as np
 
@@ -14,29 +16,80 @@ def loop_gain(returned, sense):
     return -returned / sense
 
 
-def phase_margin(freq, gain):
-    """Return (phase margin in degrees, unity-gain frequency) of loop gain T."""
+def _magnitude_and_phase(freq, gain):
+    """Return |T| and its unwrapped phase in degrees, after the input checks."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
-    if freq.size < 3 or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must rise and number at least three")
+    if freq.size < 3 or freq.size != gain.size or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise and number at least three, one for each gain")
     magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
-    phase = np.unwrap(np.angle(gain))
-    if abs(phase[0]) > np.pi / 2:
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
         raise MeasureError("loop gain is not positive at the lowest frequency (positive feedback)")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
+    return freq, magnitude, phase
+
+
+def _crossings(log_f, curve, levels, other):
+    """Where curve passes each level between two samples, interpolated in log f.
+
+    Returns (log f, other at that point) for every crossing, lowest first. A
+    level that a sample meets exactly counts once, in the interval it ends.
+    """
+    found = []
+    for index in range(curve.size - 1):
+        start, end = curve[index], curve[index + 1]
+        low, high = min(start, end), max(start, end)
+        for level in levels(low, high):
+            if not low < level <= high:
+                continue
+            share = (level - start) / (end - start)
+            found.append((
+                log_f[index] + share * (log_f[index + 1] - log_f[index]),
+                other[index] + share * (other[index + 1] - other[index]),
+            ))
+    return found
+
+
+def phase_margin(freq, gain):
+    """Return (worst phase margin in degrees, its unity-gain frequency) of loop gain T.
+
+    Every crossing of |T| = 1 counts, down or up, so a loop whose gain peaks
+    back above one is judged at its worst crossing. The margin is 180 deg plus
+    the unwrapped phase, which starts within 90 deg of zero.
+    """
+    freq, magnitude, phase = _magnitude_and_phase(freq, gain)
+    if np.all(magnitude >= 1):
         raise MeasureError("loop gain never falls below one")
-    upper = below[0]
-    lower = upper - 1
-    log_f = np.log10(freq[[lower, upper]])
-    log_m = np.log10(magnitude[[lower, upper]])
-    share = (0 - log_m[0]) / (log_m[1] - log_m[0])
-    crossing_log_f = log_f[0] + share * (log_f[1] - log_f[0])
-    crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
-    return 180 + np.degrees(crossing_phase), 10 ** crossing_log_f
+    log_f = np.log10(freq)
+    crossings = _crossings(log_f, np.log10(magnitude), lambda low, high: [0.0], phase)
+    margins = [(180 + crossing_phase, 10 ** crossing_log_f) for crossing_log_f, crossing_phase in crossings]
+    return min(margins)
+
+
+def gain_margin(freq, gain):
+    """Return (worst gain margin in dB, its frequency) of loop gain T, or None.
+
+    The margin is -20 log10 |T| wherever the unwrapped phase passes -180 deg
+    or another odd multiple of 180 deg. None means the phase never gets there
+    within the sweep.
+    """
+    freq, magnitude, phase = _magnitude_and_phase(freq, gain)
+    log_f = np.log10(freq)
+
+    def odd_multiples(low, high):
+        first = np.ceil((low - 180) / 360)
+        last = np.floor((high - 180) / 360)
+        return [180 + 360 * turn for turn in np.arange(first, last + 1)]
+
+    crossings = _crossings(log_f, phase, odd_multiples, np.log10(magnitude))
+    if not crossings:
+        return None
+    margins = [(-20 * crossing_log_m, 10 ** crossing_log_f) for crossing_log_f, crossing_log_m in crossings]
+    return min(margins)
 
 
 def main(argv):
@@ -47,6 +100,13 @@ def main(argv):
     emit("phase_margin_deg", margin)
     emit("unity_gain_hz", unity)
     emit("dc_loop_gain_db", 20 * np.log10(abs(gain[0])))
+    worst_gain = gain_margin(freq, gain)
+    if worst_gain is None:
+        print(f"measure.loop: the phase stays short of -180 deg up to {freq[-1]:.3g} Hz, "
+              "so there is no gain margin", file=sys.stderr)
+    else:
+        emit("gain_margin_db", worst_gain[0])
+        emit("phase_crossover_hz", worst_gain[1])
 
 
 if __name__ == "__main__":

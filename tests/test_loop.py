@@ -2,12 +2,23 @@ import numpy as np
 import pytest
 
 from measure.data import MeasureError
-from measure.loop import loop_gain, main, phase_margin
+from measure.loop import gain_margin, loop_gain, main, phase_margin
 
 
 def two_pole(freq, gain, pole1, pole2):
     s = 1j * freq
     return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def shaped(freq, magnitude_db, phase_deg):
+    """A loop gain whose dB and phase are piecewise linear in log f, given as (log f, value) points."""
+    log_f = np.log10(freq)
+    magnitude = 10 ** (np.interp(log_f, *zip(*magnitude_db)) / 20)
+    return magnitude * np.exp(1j * np.radians(np.interp(log_f, *zip(*phase_deg))))
+
+
+def three_pole(freq, gain, pole):
+    return gain / (1 + 1j * freq / pole) ** 3
 
 
 def test_two_pole_loop_has_its_analytic_margin():
@@ -63,6 +74,80 @@ def test_gain_that_never_falls_is_refused():
         phase_margin(freq, two_pole(freq, 1000.0, 1e6, 1e7))
 
 
+def peaking_loop(freq):
+    """One pole at 100 Hz, then a gain peak to 2 at 1 MHz where the phase dips to -178 deg."""
+    log_f = np.log10(freq)
+    peak_db = np.interp(log_f, [5.7, 5.9, 6.1, 6.3], [0, 26.0206, 26.0206, 0])
+    dip_deg = np.interp(log_f, [5.4, 5.6, 6.4, 6.6], [0, 88, 88, 0])
+    return (1000 / (1 + 1j * freq / 100)) * 10 ** (peak_db / 20) * np.exp(-1j * np.radians(dip_deg))
+
+
+def test_gain_peak_back_above_one_sets_the_margin():
+    freq = np.logspace(0, 9, 4000)
+    gain = peaking_loop(freq)
+    at_peak = peaking_loop(np.array([1e6]))[0]
+    assert abs(at_peak) == pytest.approx(2, rel=1e-3)
+    assert np.degrees(np.angle(at_peak)) == pytest.approx(-178, abs=0.05)
+    margin, unity = phase_margin(freq, gain)
+    # the first crossing alone, near 100 kHz, would give about 90 deg
+    assert margin == pytest.approx(180 - 90 - 88, abs=0.05)
+    assert 3e5 < unity < 3e6
+
+
+def test_worst_crossing_wins_in_either_order():
+    freq = np.logspace(0, 9, 4000)
+    magnitude = [(0, 60), (3, 0), (3.5, -20), (4.5, -20), (5, 10), (5.5, 10), (6, -40), (9, -100)]
+
+    def phase(first, later):
+        return [(0, 0), (1, -90), (2.5, -90), (2.8, first), (3.2, first), (3.5, -90), (4.5, -90),
+                (4.7, later), (5.7, later), (6, -90), (9, -90)]
+
+    margin, unity = phase_margin(freq, shaped(freq, magnitude, phase(-150, -120)))
+    assert margin == pytest.approx(30, abs=0.05)
+    assert unity == pytest.approx(1e3, rel=0.01)
+    margin, unity = phase_margin(freq, shaped(freq, magnitude, phase(-120, -150)))
+    assert margin == pytest.approx(30, abs=0.05)
+    assert unity == pytest.approx(10 ** (4.5 + 0.5 * 20 / 30), rel=0.01)
+
+
+def test_three_pole_gain_margin_and_its_sign():
+    # the phase reaches -180 deg at sqrt(3) times the pole, where |T| = gain / 8
+    freq = np.logspace(0, 8, 3000)
+    margin, crossover = gain_margin(freq, three_pole(freq, 4.0, 1e4))
+    assert margin == pytest.approx(20 * np.log10(2), abs=0.02)
+    assert crossover == pytest.approx(np.sqrt(3) * 1e4, rel=0.01)
+    assert gain_margin(freq, three_pole(freq, 16.0, 1e4))[0] == pytest.approx(-20 * np.log10(2), abs=0.02)
+
+
+def test_worst_gain_margin_wins_in_either_order():
+    freq = np.logspace(0, 8, 4000)
+
+    def loop(first_db, later_db):
+        magnitude = [(0, 40), (2, 0), (2.5, first_db), (3.5, first_db), (4, later_db), (5, later_db), (8, -100)]
+        phase = [(0, 0), (1, -90), (2.6, -90), (3, -200), (3.2, -90), (4.2, -90), (4.5, -200), (8, -200)]
+        return shaped(freq, magnitude, phase)
+
+    margin, crossover = gain_margin(freq, loop(-10, -20))
+    assert margin == pytest.approx(10, abs=0.05)
+    assert 10 ** 2.6 < crossover < 10 ** 3.2
+    margin, crossover = gain_margin(freq, loop(-20, -10))
+    assert margin == pytest.approx(10, abs=0.05)
+    assert 10 ** 4.2 < crossover < 10 ** 4.5
+
+
+def test_no_gain_margin_when_the_phase_stays_above_minus_180():
+    freq = np.logspace(0, 9, 2000)
+    assert gain_margin(freq, two_pole(freq, 1000.0, 100.0, 1e5)) is None
+
+
+def test_falling_frequencies_are_refused():
+    freq = np.logspace(0, 9, 200)[::-1]
+    with pytest.raises(MeasureError):
+        phase_margin(freq, two_pole(freq, 1000.0, 100.0, 1e5))
+    with pytest.raises(MeasureError):
+        gain_margin(freq, two_pole(freq, 1000.0, 100.0, 1e5))
+
+
 def write_loop(path, freq, gain):
     sense = np.ones_like(gain)
     returned = -gain * sense
@@ -79,6 +164,16 @@ def test_file_round_trip(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["phase_margin_deg"]) == pytest.approx(90.57, abs=0.1)
     assert float(printed["dc_loop_gain_db"]) == pytest.approx(40, abs=0.1)
+    assert "gain_margin_db" not in printed
+
+
+def test_file_round_trip_with_gain_margin(tmp_path, capsys):
+    freq = np.logspace(0, 8, 1000)
+    write_loop(tmp_path / "loop.dat", freq, three_pole(freq, 4.0, 1e4))
+    main(["loop", str(tmp_path / "loop.dat")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_margin_db"]) == pytest.approx(6.02, abs=0.05)
+    assert float(printed["phase_crossover_hz"]) == pytest.approx(np.sqrt(3) * 1e4, rel=0.01)
 
 
 def test_missing_file_fails(tmp_path):
