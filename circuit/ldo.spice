@@ -5,8 +5,10 @@
 xmnib ib ib vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * four fingers of the reference
 xmntail tail_en ib vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-* en low opens the tail
+* en low opens the tail and the two small sinks below
+* Without the second switch the clamp drew 64 nA through xmpoff while off.
 xmnen tail en tail_en vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnen2 sink_en en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode bias, tied to the tail
 * A copy of the reference (23 nA at typical) feeds two long NMOS in series from
@@ -14,7 +16,7 @@ xmnen tail en tail_en vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * drains 90 mV (slow_cold) to 220 mV (fast_hot) above the tail, which leaves the
 * pass gate room to fall to 0.54 V for 30 uA at a 1.10 V rail. The current
 * returns through the tail, so the pair gets that much less.
-xmnpb pb ib vss vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmnpb pb ib sink_en vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmppb pb pb vrect vrect sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpcs vcas pb vrect vrect sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmng1 vcas vcas gstack vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -52,7 +54,7 @@ xcc vreg dref cap_cmim w=57.7u l=57.7u
 * replica sets clampb one PMOS drop below dfb, so the clamp conducts from about
 * 100 mV above the balanced level. Replica and clamp match, so their 15 nA
 * leave the pair balanced.
-xmnr clampb ib vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmnr clampb ib sink_en vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr clampb clampb dfb dfb sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpcl vss clampb dref dref sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -79,4 +81,5 @@ xcw_dref dref vss cparasitic c=5f
 xcw_vcas vcas vss cparasitic c=4f
 xcw_pb pb vss cparasitic c=2f
 xcw_clampb clampb vss cparasitic c=2f
+xcw_sink_en sink_en vss cparasitic c=2f
 .ends ldo
