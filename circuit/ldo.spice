@@ -51,9 +51,9 @@ xcc vreg dref cap_cmim w=57.7u l=57.7u
 * A fast rise of vreg (start-up) pushes more current into dref than the pair
 * sinks. The cascode turns off and dref would then climb with vreg and store
 * the error on the capacitor, which the pair's 200 nA removes only slowly. The
-* replica sets clampb one PMOS drop below dfb, so the clamp conducts from about
-* 100 mV above the balanced level. Replica and clamp match, so their 15 nA
-* leave the pair balanced.
+* replica sets clampb one PMOS drop below dfb, so the clamp takes 200 nA once
+* dref is 70 mV (slow_cold) to 110 mV (fast_hot) above dfb. Replica and clamp
+* match, so their 15 nA each leave the pair balanced.
 xmnr clampb ib sink_en vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpr clampb clampb dfb dfb sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpcl vss clampb dref dref sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
