@@ -42,13 +42,47 @@ xmshunt vrect gate vss vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53
 
 * Miller compensation, 4 pF and 20 kohm
 * The crossover (about 100 kHz) stays below gm_shunt/C_store at 10 uA of shunt
-* current. The capacitor also couples a fast rise of vrect onto the gate, which
-* turns the shunt on before the bias runs. The resistor moves the zero into the
-* left half plane and is kept small so that this coupling stays fast.
+* current, and the resistor moves the zero into the left half plane. On a
+* carrier ramp the capacitor lifts the gate with the rail once the hold lets
+* go, and the 10 uA it carries at 2.6 V/us adds a 0.2 V step across the
+* resistor, so the clamp catches the rail near the onset.
 xcc cc vrect cap_cmim w=52u l=52u
 xrz cc gate vss rppd w=0.5u l=40u
 
+* start-up hold on the shunt gate
+* Until the rail passes about 0.97 V the hold pulls the shunt gate to vss, so
+* the Miller capacitor cannot lift it and turn the shunt on while the store
+* charges. The release compares t3 (0.571 of the rail) with vref, so it needs
+* the bias. Without bias, and below the release, out stays low and the hold
+* stays on.
+xmctail ctail ib vrect vrect sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the vref side is four times wider, which moves the release to
+* t3 = vref - n Vt ln 4 (0.97 V at 27 C)
+xmctap cdiode t3 ctail vrect sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcref out vref ctail vrect sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmcdiode cdiode cdiode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcout out cdiode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* out is only a gate, so it needs a cap against the wells while nothing is biased
+xcout out vss cap_cmim w=1.8u l=1.8u
+* latch: once hold falls, 50 nA from the bias lifts out to the rail, which
+* turns the pull-up fully off. Below the release the pair sinks 100 nA from out
+* and takes the hold back.
+xmlatch latch hold out vrect sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlimit latch ib vrect vrect sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* hold driver
+* The capacitor from the rail carries the hold up on a fast ramp, before the
+* pull-up conducts. The pull-up is weak so that out takes over early.
+xmholdp hold out vrect vrect sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmholdn hold out vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xchold vrect hold cap_cmim w=6.3u l=6.3u
+* pull-down, sinks the 10 uA that a 2.6 V/us rail pushes through the Miller
+* capacitor, with the gate below 0.4 V from a 0.55 V rail at slow_cold
+xmhold gate hold vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.8u pd=21.4u
+
 * estimated wire load
+xcw_ctail ctail vss cparasitic c=2f
+xcw_out out vss cparasitic c=2f
+xcw_hold hold vss cparasitic c=2f
 xcw_gate gate vss cparasitic c=5f
 xcw_tap tap vss cparasitic c=2f
 xcw_tail tail vss cparasitic c=2f
