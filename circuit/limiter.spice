@@ -49,30 +49,59 @@ xmshunt vrect gate vss vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53
 xcc cc vrect cap_cmim w=52u l=52u
 xrz cc gate vss rppd w=0.5u l=40u
 
+* shunt replica into the tail
+* The tail grows with the shunt current, so the OTA slews the gate fast in both
+* directions where the rail pole gm_shunt/C_store allows a fast loop, and the
+* extra current vanishes once the shunt is off.
+* 1.8 um, 1/25 of the shunt
+xmrep repl gate vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
+* unit mirror into the tail
+xmrepd repl repl vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrept tail repl vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* up boost
+* A second pair compares the same tap with vref. Its vref side current beyond
+* 1.3 times its tap side (tap about 9 mV above vref) is mirrored with a gain of
+* 40 into the OTA tail, which helps while the shunt still carries little. It
+* feeds the tail rather than the gate because at fast_hot the mirrors leak
+* some 0.2 uA at rest, and in the tail that current goes to the tap side and
+* pulls the gate down.
+* 100 nA, a copy of MREF
+xmutail utail ib vrect vrect sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmutap udiode tap utail vrect sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmuref usum vref utail vrect sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1.3 times the tap side sets the dead zone
+xmudiode udiode udiode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmusub usum udiode vss vss sg13_lv_nmos w=1.3u l=2u ng=1 as=0.44p ad=0.44p ps=2.88u pd=2.88u
+* gain 10, 2 um long against leakage at fast_hot
+xmuexc usum usum vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmugain1 upmir usum vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* gain 4
+xmupmir upmir upmir vrect vrect sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmugain2 tail upmir vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * start-up hold on the shunt gate
 * Until the rail passes about 0.97 V the hold pulls the shunt gate to vss, so
 * the Miller capacitor cannot lift it and turn the shunt on while the store
-* charges. The release compares t3 (0.571 of the rail) with vref, so it needs
-* the bias. Without bias, and below the release, out stays low and the hold
-* stays on.
+* charges. The release compares t3 (0.571 of the rail) with vref and needs the
+* bias. Without bias, and below the release, out stays low and the hold on.
+* 100 nA, a copy of MREF
 xmctail ctail ib vrect vrect sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the vref side is four times wider, which moves the release to
-* t3 = vref - n Vt ln 4 (0.97 V at 27 C)
+* The vref side is four times wider, which moves the release to
+* t3 = vref - n Vt ln 4 (0.97 V at 27 C).
 xmctap cdiode t3 ctail vrect sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcref out vref ctail vrect sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmcdiode cdiode cdiode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcout out cdiode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* out is only a gate, so it needs a cap against the wells while nothing is biased
+* 5 fF: out is only a gate and must stay low against the wells while nothing
+* is biased
 xcout out vss cap_cmim w=1.8u l=1.8u
-* latch: once hold falls, 50 nA from the bias lifts out to the rail, which
-* turns the pull-up fully off. Below the release the pair sinks 100 nA from out
-* and takes the hold back.
-xmlatch latch hold out vrect sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmlimit latch ib vrect vrect sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * hold driver
-* The capacitor from the rail carries the hold up on a fast ramp, before the
-* pull-up conducts. The pull-up is weak so that out takes over early.
-xmholdp hold out vrect vrect sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The 60 fF from the rail carries the hold up on a fast ramp before the
+* pull-up conducts. The pull-up is 2 um long because out only rises to the
+* comparator's tail, about 0.3 V below the rail.
+xmholdp hold out vrect vrect sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmholdn hold out vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xchold vrect hold cap_cmim w=6.3u l=6.3u
 * pull-down, sinks the 10 uA that a 2.6 V/us rail pushes through the Miller
@@ -80,7 +109,13 @@ xchold vrect hold cap_cmim w=6.3u l=6.3u
 xmhold gate hold vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.8u pd=21.4u
 
 * estimated wire load
+xcw_repl repl vss cparasitic c=2f
+xcw_utail utail vss cparasitic c=2f
+xcw_usum usum vss cparasitic c=2f
+xcw_udiode udiode vss cparasitic c=2f
+xcw_upmir upmir vss cparasitic c=2f
 xcw_ctail ctail vss cparasitic c=2f
+xcw_cdiode cdiode vss cparasitic c=2f
 xcw_out out vss cparasitic c=2f
 xcw_hold hold vss cparasitic c=2f
 xcw_gate gate vss cparasitic c=5f
