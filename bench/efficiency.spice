@@ -25,10 +25,12 @@ rref vref_src vref 10k
 vload vrect load 0
 rload load 0 20k
 
-* start near the operating point, as in the rf bench
-.param irect_start = 52u
-.param vrect_start = 1.05
-bstart 0 vrect i = ({irect_start} + 1m * ({vrect_start} - v(vrect))) * (time < 2n ? 1 : max(0, 1 - (time - 2n) / 8n))
+* start near the operating point
+* the settled rail on 20 kohm and its current, 20 kohm and about 2 uA of bias,
+* limiter and reset
+.param irect_start = 57.5u
+.param vrect_start = 1.11
+.include bench/fixture/start.spice
 
 .control
 set num_threads=1

@@ -24,6 +24,7 @@ xtag vreg tag_load current=10u
 
 * start near the operating point
 .param start_dbm = {pin_dbm}
+.include bench/fixture/start_table.spice
 .include bench/fixture/start.spice
 
 .control

@@ -26,6 +26,7 @@ xtag vreg tag_load current=10u
 
 * start settled at the first level
 .param start_dbm = {from_dbm}
+.include bench/fixture/start_table.spice
 .include bench/fixture/start.spice
 
 .control
