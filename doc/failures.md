@@ -118,9 +118,10 @@ near vss (the start table then in rf.spice), the
 rail rose to 1.36 V and VREG to 1.14 V before the limiter took over 3 us
 later: the limiter OTA slews at about 0.1 V/us, and the LDO cannot sink
 current, so VREG follows a rail that rises faster than about 20 mV/us. The rf
-bench now starts settled. The weakness itself is open (see signoff/pending).
+bench now starts settled. The weakness itself was mended later by the
+limiter's faster amplifier and the LDO's current-buffer compensation (below).
 
-## Rail stalls at 0.64 V on an empty store, even at +10 dBm (open)
+## Rail stalls at 0.64 V on an empty store, even at +10 dBm
 
 rf_step (carrier ramped to +10 dBm in 1 us, store empty) ends with the rail at
 0.635 V at typical, so carrier_step (peak at most 1.32 V) is met only because
@@ -146,5 +147,104 @@ DC sweep for the second), and none is in the circuit:
    the bias did not start until the rail passed about 1.8 V.
 
 The stall and the late bias start are one problem: a fix needs a bias that
-runs well below 0.6 V, or a clamp that works without it. It stays open in
-signoff/pending (carrier_step_rail).
+runs well below 0.6 V, or a clamp that works without it. The fix is in the
+next two entries: an 80 fF capacitor from the rail kicks the bias start-up
+node, and a hold pulls the shunt gate to vss until a comparator on the
+limiter's divider sees the rail above about 0.97 V. rf_step at typical,
+slow_cold and fast_hot then peaks at 1.258, 1.255 and 1.257 V and ends in
+range (scratch runs of the limiter's first cut).
+
+## Bias start-up lost to MN3 on a fast ramp
+
+With MN3 at 10/0.5 um the start-up node st could not rise on a carrier ramp:
+at fast_hot MN3 leaked 100 nA with n1 near 0, which ate the capacitor's kick,
+and at slow_cold it lost to the pull-up with the core running (st stayed at
+0.28 V). MN3 is now 10/1 um and the kick capacitor 80 fF. The core runs by a
+rail of 0.6 V (0.7 V at slow_cold) on a 0.5 us ramp to 1.3 V.
+
+## Hold comparator with an NMOS pair
+
+The first hold comparator had an NMOS pair. At fast_hot, before the bias ran,
+leakage through the starved pair lifted its output and released the hold at a
+0.7 V rail, and its low level sat at the pair's tail, about 0.35 V, too close
+to an inverter threshold on a low rail. It is now a PMOS pair, whose output
+rests low without bias, with 5 fF on its output and a 60 fF capacitor that
+carries the hold node up with the rail. A latch added to the hold drew 57 nA
+at rest, backwards through the comparator's vref device, and was removed.
+
+## Hold released on the run tap
+
+Released from tap_run (a rail of about 1.15 V), the hold came too late on the
+carrier step: the Miller capacitor then lifted the gate by the rest of the
+rise and the rail peaked at 1.35 to 1.43 V. The release now comes from t3, at
+about 0.97 V, so the Miller current flows through the nulling resistor while
+the gate is held and the gate starts about 0.2 V up when released.
+
+## Limiter too slow for a carrier step
+
+Neither a larger linear tail nor a boost fed into the gate met the power
+steps (scratch whole-circuit runs with the bridge replaced by a current source
+fitted to bridge-only RF runs, within 0.2 to 9 mV of the real peaks):
+
+1. A tail forty times larger could not lift the gate above 0.67 V at
+   slow_cold, where the tail node runs out of headroom; the step peaked at
+   1.48 V.
+2. An adaptive tail fed from the pair it biased latched and limit-cycled
+   between 1.16 and 1.33 V every 0.5 us, even when settled.
+3. An up boost into the gate raised the shunt leakage at fast_hot to 1.12 uA.
+4. A proportional path from a 2.4 pF capacitor and a diode moved the settled
+   -6 dBm rail to 1.30 V through the mismatch of its halves, and its diode
+   needed about 130 mV of rail before it conducted.
+
+The limiter now adds a 1/25 replica of the shunt current to its amplifier's
+tail, which speeds the gate both ways once the shunt conducts and vanishes when
+it is off, and a separate 100 nA comparator pair with a 9 mV dead zone adds
+forty times its output to the tail on a positive error. The up step at
+slow_cold then peaks at 1.306 V.
+
+## LDO cascode bias referred to vref
+
+With the cascode bias taken through a PMOS on vref, the pair's drains sat near
+0.62 V at every corner, but the tail moves the other way to the devices' Vgs:
+at slow_cold and 30 uA the gate-side cascode had 2 mV across it. The cascode
+bias now hangs from the tail (two 0.15/10 um NMOS from vcas to the tail, fed
+from a copy of the reference), which holds the drains 90 to 220 mV above the
+tail.
+
+## VREG followed vcas on a rail ramp
+
+During a 0.24 V/us rail ramp the cascode bias's feed rose 15% and vcas 17 mV,
+and VREG followed it by 16 mV with a 20 pF compensation capacitor. A 1 pF
+capacitor on vcas cut this to 7 mV but slowed the start at slow_cold to 15 to
+20 us, and was not kept. A 5 pF compensation capacitor gave 13 to 14 mV in a
+scratch ramp and 16 to 23 mV in the RF step runs.
+
+## LDO start-up limit cycle
+
+A fast rise of VREG pushes more current into dref through the compensation
+capacitor than the pair sinks. The cascode turned off, dref climbed to 0.92 V
+(0.42 V when balanced), the pass device shut at the target, VREG fell 0.3 V,
+and the cycle repeated every 4 us (slow_cold). A clamp from dref, set by a
+replica one PMOS drop below dfb, now takes 200 nA once dref is 70 to 110 mV
+above balance. Its first version had its wells on vrect, and at slow_cold the
+replica could not carry its current; each well is now on its own source.
+VREG reaches 0.95 V in 3.6 us (typical) and 4.0 us (slow_cold) in the
+DC-force start-up.
+
+## LDO drew current when off
+
+With en low the new LDO drew 103 nA at typical and 180 nA at fast_hot, 64 nA
+of it through the dref clamp. A second en switch now opens the cascode-bias
+and clamp sinks, and the off LDO draws 0.18 nA (typical).
+
+## Match detuned by the drawn bridge
+
+The drawn bridge loads each port with about 50 fF of wiring, 27 fF across the
+ports against the 4 fF of the old estimate. With the match tuned on the
+schematic, regulation at slow_cold, -6 dBm, read 54.8 mV and efficiency 17.5%
+(whole run on the extracted bridge, before the new LDO and limiter). Retuning
+only the fixed capacitor (153 fF) gave 22.6 mV and 20.6%. A search over
+both the series L and the capacitor, on the chip's admittance at -6 dBm taken
+from the extracted efficiency run (16.5 kohm in parallel with 115 fF), put
+47.4% of the available power into the chip against 35.8% with the old match,
+at 156 nH and 77 fF. Efficiency then read 24.4% at typical.
