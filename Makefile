@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the kit's PCells run in a Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUTS := build/layout/bridge.gds
+LAYOUTS := build/layout/bridge.gds build/layout/limiter.gds
 
 .PHONY: all deps demo test unit layout signoff crossings clean
 
