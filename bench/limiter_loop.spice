@@ -1,7 +1,12 @@
 limiter loop gain at a set shunt current
 
 * rail fed by a current source, as by the rectifier
-* Its value is trimmed in .control until the shunt alone carries {ishunt}.
+* Its value is trimmed in .control until the shunt alone carries {ishunt}. The
+* limiter is drawn, and its extracted devices have no names to probe, so the
+* shunt current is taken as the limiter's ground current less that of an idle
+* limiter at 1.20 V. The idle one lacks the replica's share of the tail
+* (1/50 of the shunt current), so the shunt is set about 2% low, which is the
+* side where the margin is least.
 iin 0 vrect dc {ishunt}
 
 * bridge with its 200 pF store, ports idle
@@ -19,9 +24,10 @@ xmpor ib_por ib_por 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * limiter, loop broken at its sense pin
 vinj sense vrect dc 0 ac 1
 rtest lim_test 0 10k
-xlimiter vrect sense vref ib_lim lim_test 0 limiter
+xlimiter vrect sense vref ib_lim lim_test lim_vss limiter
+vground lim_vss 0 0
 
-* second limiter on a rail held at 1.20 V, for the shunt leakage
+* second limiter on a rail held at 1.20 V, idle, for its own current
 vleak leak_pad 0 1.2
 rleak leak_pad leak_rail 5
 rref_leak vref_pad vref_leak 10k
@@ -29,9 +35,10 @@ xbias_leak leak_rail ib_lim_leak ib_ldo_leak ib_por_leak 0 bias
 xmldo_leak ib_ldo_leak ib_ldo_leak 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpor_leak ib_por_leak ib_por_leak 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 rtest_leak lim_test_leak 0 10k
-xlimiter_leak leak_rail leak_rail vref_leak ib_lim_leak lim_test_leak 0 limiter
+xlimiter_leak leak_rail leak_rail vref_leak ib_lim_leak lim_test_leak leak_vss limiter
+vground_leak leak_vss 0 0
 
-.save v(vrect) v(sense) v(leak_rail)
+.save v(vrect) v(sense) v(leak_rail) i(vground) i(vground_leak)
 
 .control
 set num_threads=1
@@ -42,20 +49,20 @@ set target = $&start
 * trim the feed for the other loads on the rail
 * Each op opens a new plot, so the target is kept in a variable.
 repeat 4
-  let feed = @iin[dc] + $target - @n.xlimiter.xmshunt.nsg13_lv_nmos[ids]
+  let feed = @iin[dc] + $target - (i(vground) - i(vground_leak))
   alter iin dc = $&feed
   op
 end
 
 * figures, each only when its operating point is right
-let shunt_ua = 1e6 * @n.xlimiter.xmshunt.nsg13_lv_nmos[ids]
-let shunt_leak_ua = 1e6 * @n.xlimiter_leak.xmshunt.nsg13_lv_nmos[ids]
+let shunt_ua = 1e6 * (i(vground) - i(vground_leak))
+let idle_ua = 1e6 * i(vground_leak)
 let vrect_v = v(vrect)
 print vrect_v
 if abs(v(leak_rail) - 1.2) < 0.01
-  print shunt_leak_ua
+  print idle_ua
 else
-  echo "limiter_loop: leakage rail not at 1.20 V"
+  echo "limiter_loop: idle rail not at 1.20 V"
 end
 
 * loop gain, only at the set shunt current

@@ -53,8 +53,9 @@ xrz cc gate vss rppd w=0.5u l=40u
 * The tail grows with the shunt current, so the OTA slews the gate fast in both
 * directions where the rail pole gm_shunt/C_store allows a fast loop, and the
 * extra current vanishes once the shunt is off.
-* 1.8 um, 1/25 of the shunt
-xmrep repl gate vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
+* 0.9 um, 1/50 of the shunt: at 1/25 the loop limit-cycled by +-7 mV at
+* +10 dBm, typical and fast_hot
+xmrep repl gate vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.48u pd=2.48u
 * unit mirror into the tail
 xmrepd repl repl vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrept tail repl vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -108,17 +109,4 @@ xchold vrect hold cap_cmim w=6.3u l=6.3u
 * capacitor, with the gate below 0.4 V from a 0.55 V rail at slow_cold
 xmhold gate hold vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.8u pd=21.4u
 
-* estimated wire load
-xcw_repl repl vss cparasitic c=2f
-xcw_utail utail vss cparasitic c=2f
-xcw_usum usum vss cparasitic c=2f
-xcw_udiode udiode vss cparasitic c=2f
-xcw_upmir upmir vss cparasitic c=2f
-xcw_ctail ctail vss cparasitic c=2f
-xcw_cdiode cdiode vss cparasitic c=2f
-xcw_out out vss cparasitic c=2f
-xcw_hold hold vss cparasitic c=2f
-xcw_gate gate vss cparasitic c=5f
-xcw_tap tap vss cparasitic c=2f
-xcw_tail tail vss cparasitic c=2f
 .ends limiter

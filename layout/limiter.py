@@ -242,7 +242,7 @@ def nmos_row(draw, layout):
     x = mos(draw, layout, "nmos", x, y, 1, 2, ["out", "vss"], ["cdiode"], True) + 1.0
     x = mos(draw, layout, "nmos", x, y, 2, 0.13, ["hold", "vss"], ["out"], True) + 1.0
     x = mos(draw, layout, "nmos", x, y, 8, 0.5, ["vss", "gate", "vss"], ["hold"] * 2, True, ng=2) + 1.0
-    x = mos(draw, layout, "nmos", x, y, 1.8, 0.13, ["repl", "vss"], ["gate"], True) + 1.0
+    x = mos(draw, layout, "nmos", x, y, 0.9, 0.13, ["repl", "vss"], ["gate"], True) + 1.0
     # up boost: dead zone and gain of 10
     x = mos(draw, layout, "nmos", x, y, 1, 2, ["udiode", "vss"], ["udiode"], True) + 1.0
     x = mos(draw, layout, "nmos", x, y, 1.3, 2, ["usum", "vss"], ["udiode"], True) + 1.0
