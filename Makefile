@@ -41,21 +41,16 @@ signoff: deps layout
 
 test: unit signoff
 
-# each block's shortest bench once at the crossings of the ranges, outside CI;
-# the benches run side by side, each over the corners in turn
-CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
-CROSSING_BENCHES := startup por iq limiter_loop ldo_loop readback rf_step
+# each block's shortest bench once at the crossings of the ranges, outside CI
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+CROSSING_BENCHES := startup por iq readback limiter_loop ldo_loop rf_step
 crossings: deps layout
 	@rm -rf build/crossings; mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-		( for corner in $(CROSSING_CORNERS); do \
-			signoff sim crossings/ikaria.toml $$bench --corner $$corner --samples 0 \
-				> build/crossings/$$bench.$$corner.log 2>&1 \
-				|| echo "$$bench $$corner: signoff sim failed" >> build/crossings/failed; \
-		done ) & \
-	done; wait
-	@grep -h "^[a-z_]* [a-z_]*[ :]" build/crossings/*.log | grep -v "^row " || true
-	@if [ -s build/crossings/failed ]; then cat build/crossings/failed; exit 1; fi
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/ikaria.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+		grep -v "^row " build/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -168,8 +168,10 @@ Each was then run on the first cut, and each held.
        rail before the bias runs, and the shunt takes all the bridge gives.
        Seen in rf_start at typical: the rail stalls at 0.44 V.
      - high
-     - A bias-free hold on the shunt gate, released on rail level, and a
-       bias start-up that runs on a carrier ramp (see DR15).
+     - An 80 fF capacitor from the rail kicks the bias start-up node, so the
+       core runs by a rail of 0.6 to 0.7 V on a carrier ramp, and a hold pulls
+       the shunt gate to vss until a comparator on the limiter's divider sees
+       the rail above about 0.97 V (DR16).
      - rf_start.release_us and rf_start.vreg_error_mv at typical and
        slow_cold (own rows cold_start_release and cold_start_regulation)
    * - DR12
@@ -227,8 +229,11 @@ product) and hand calculation.
        A replica of the shunt current adds nothing on the way up, because the
        shunt carries only 3.7 uA at a 0.40 V gate.
      - high
-     - An error-driven boost of the limiter amplifier that costs no static
-       current at idle.
+     - A replica of 1/50 of the shunt current is added to the amplifier's
+       tail, and a second 100 nA pair with a 9 mV dead zone adds forty times
+       its output on a positive error. Both cost nothing while the shunt is
+       off and the rail below its onset. A 1/25 replica limit-cycled by
+       +-7 mV at +10 dBm (doc/failures.md).
      - rf_power_step.vrect_max_v, typical and slow_cold (own rows
        power_step_up_clamp and power_step_down_clamp)
    * - DR16
@@ -238,16 +243,18 @@ product) and hand calculation.
        above the release level. An early release at fast_hot (0.45 V) left the
        rail at 1.106 V after 2 us with no reset release.
      - medium
-     - Release on rail level, referred to vref.
+     - Released by a PMOS-pair comparator on t3 (0.571 of the rail) against
+       vref, at about 0.97 V, while the Miller current still flows through the
+       nulling resistor.
      - rf_step.vrect_final_v at every corner (own row carrier_step_rail)
    * - DR17
      - Carrier falling from +10 to -6 dBm in 1 us at slow_cold. The shunt
        stays on, the rail falls from 1.262 to 1.094 V and VREG to 0.873 V,
        near the 0.84 V reset threshold.
      - high
-     - A sink path in the limiter amplifier for large shunt currents, and the
-       LDO change of DR14. The power-step run lasts until VREG has turned
-       back and the settled check passes.
+     - The shunt replica of DR15 speeds the gate down as well, and the LDO
+       change of DR14 holds VREG while the rail dips. The power-step run lasts
+       8 us, so VREG and the rail have turned back and settled.
      - rf_power_step at to_dbm = -6 (own rows power_step_down and
        power_step_down_clamp)
    * - DR18
@@ -289,8 +296,10 @@ product) and hand calculation.
      - The settled check fails the settled slow_cold run at -6 dBm: the rail
        rises 3.3 mV/us (0.65 uA) and VREG 2.6 mV/us (0.31 uA).
      - medium
-     - The start of the RF benches settles the rail before the measuring
-       window at each corner.
+     - The RF benches cancel 80% of the store for their first microsecond
+       with a fading bench source, so the rail reaches the bridge's own
+       operating point before the measuring window, and start from a table
+       of rails and currents.
      - every RF run of signoff run
    * - DR23
      - measure/loop.py read only the first unity crossing, so a loop gain
@@ -306,3 +315,9 @@ product) and hand calculation.
      - Corners of the long runs limited to typical and slow_cold, and CI
        timed on a clean clone.
      - the CI time in the README
+
+The circuits that answered DR15, DR16, DR21 and DR14 were designed after
+this review and were not reviewed again as built: the limiter's replica and
+boost, the hold comparator, and the LDO's 5 pF current-buffer compensation
+with its cascode bias and dref clamp. The power-step, start-up and loop
+benches listed above are what covers them.

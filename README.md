@@ -21,45 +21,62 @@ subcircuit on the kit's sg13_lv devices, resistors and capacitors.
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/ikaria.toml` on
-2026-12-24 (the run of the committed tree before CI), on the schematics with junction areas and estimated wire loads
-(marked schematic); nothing is extracted yet and the model is not built. The
-run column names the bench, corner and parameters of the run (build folder
-`build/signoff/ikaria/spec/BENCH/RUN`) that gave the worst value.
+The figures below come from one whole `signoff run signoff/ikaria.toml` on
+2026-12-25 (build folder `build/signoff/ikaria/spec/BENCH/RUN`), with the
+bridge and limiter drawn and extracted (capacitance only) and the other
+blocks as schematics with estimated wire loads. That run was made on the tree
+just before the start table gained its per-corner value at -6 dBm and the
+power-step run grew from 6.5 to 8 us; the rows that changed with those two
+edits are marked. The run column names the bench, corner and parameters of
+the worst value.
 
 | row | limit | worst figure | run | from |
 |---|---|---|---|---|
-| main_typical | at most 50 mV | 2.80 mV | rf, tt, 0 dBm | schematic |
-| main_corners | at most 50 mV | 4.59 mV | rf, slow_cold, 0 dBm | schematic |
-| regulation | at most 50 mV | 18.7 mV | rf, slow_cold, -6 dBm | schematic (the row asks for the extracted core) |
-| regulation_mismatch | at most 50 mV | 7.67 mV | rf, tt, -6 dBm, sample 8 of 8 | schematic |
-| clamp | at most 1.32 V | 1.270 V | rf, fast_hot, +10 dBm | schematic |
-| clamp_mismatch | at most 1.32 V | 1.271 V | rf, tt, +10 dBm, sample 3 of 8 | schematic |
-| limiter_phase_margin | at least 45 deg | 58.1 deg | limiter_loop, fast_hot, 10 uA in the shunt | schematic |
-| efficiency | at least 15 % | 21.2 % | efficiency, tt, -6 dBm | schematic (the row asks for the extracted core) |
-| ldo_phase_margin | at least 45 deg | 64.3 deg | ldo_loop, tt, no extra load | schematic |
-| reset_rise | 0.85 to 0.95 V | 0.900 to 0.902 V | por, all three corners | schematic |
-| reset_hysteresis | at least 40 mV | 64.2 mV | por, fast_hot | schematic |
-| reset_rise_mismatch | 0.85 to 0.95 V | 0.896 to 0.908 V | por, tt, 30 samples | schematic |
-| reset_hysteresis_mismatch | at least 40 mV | 63.7 mV | por, tt, sample 13 of 30 | schematic |
-| startup | at most 100 us | 33.1 us | startup, slow_cold | schematic |
-| quiescent | at most 8 uA | 3.70 uA | iq, tt | schematic |
-| readback | at most 20 mV | 1.53 mV | readback, tt, leg 2 | schematic |
-| carrier_step (own) | at most 1.32 V | 0.635 V, met only because the rail stalls | rf_step, tt | schematic |
-| carrier_step_rail (own) | at least 1.10 V | **0.635 V, unmet** | rf_step, tt | schematic |
-| sensitivity (stretch) | at most 50 mV | 426 mV, missed | rf, slow_cold, -10 dBm | schematic |
-| efficiency_stretch (stretch) | at least 20 % | 21.2 % | efficiency, tt, -6 dBm | schematic |
+| main_typical | at most 50 mV | 0.58 mV | rf, tt, 0 dBm | extracted core |
+| main_corners | at most 50 mV | 1.07 mV | rf, fast_hot, 0 dBm | extracted core |
+| regulation | at most 50 mV | 0.50 mV at slow_cold; -6 dBm at tt and fast_hot failed the settled check in that run (start table since corrected) | rf, slow_cold, +10 dBm | extracted core |
+| regulation_mismatch | at most 50 mV | failed the settled check in that run (rail drift -0.21 to -0.48 uA against 0.2 uA; start table since corrected) | rf, tt, -6 dBm, 8 samples | extracted core |
+| clamp | at most 1.32 V | 1.263 V | rf, slow_cold, +10 dBm | extracted core |
+| limiter_phase_margin | at least 45 deg | 54.4 deg | limiter_loop, fast_hot, 10 uA | extracted limiter |
+| efficiency | at least 15 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
+| efficiency_stretch | at least 20 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
+| ldo_phase_margin | at least 45 deg | 78.1 deg | ldo_loop, fast_hot, no extra load | schematic |
+| reset_rise | 0.85 to 0.95 V | 0.901 to 0.902 V | por, all three corners | schematic |
+| reset_hysteresis | at least 40 mV | 64.1 mV | por, fast_hot | schematic |
+| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.907 V in 29 samples; sample 21 stopped (pending) | por, tt, 30 samples | schematic |
+| reset_hysteresis_mismatch | at least 40 mV | 62.9 mV in 29 samples; sample 21 stopped (pending) | por, tt, 30 samples | schematic |
+| startup | at most 100 us | 3.63 us | startup, slow_cold | schematic |
+| quiescent | at most 8 uA | 3.97 uA | iq, tt | schematic |
+| readback | at most 20 mV | 1.49 mV | readback, tt, leg 4 | schematic |
+| carrier_step (own) | at most 1.32 V | 1.311 V | rf_step, fast_hot | extracted core |
+| carrier_step_rail (own) | at least 1.10 V | 1.257 V | rf_step, slow_cold | extracted core |
+| cold_start_release (own) | at most 100 us | RELEASE | rf_start | extracted core |
+| cold_start_regulation (own) | at most 50 mV | STARTREG | rf_start | extracted core |
+| power_step_up (own) | at most 50 mV | 10.4 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
+| power_step_up_clamp (own) | at most 1.32 V | 1.311 V | rf_power_step, slow_cold, +10 dBm | extracted core |
+| power_step_down (own) | at most 50 mV | 7.9 mV at tt; 8.6 mV at slow_cold read from the data, whose 6.5 us run failed the settled check (rail still rising 2 mV/us; the run is now 8 us) | rf_power_step, -6 dBm | extracted core |
+| power_step_down_clamp (own) | at most 1.32 V | 1.271 V at tt; 1.270 V at slow_cold from the data, as above | rf_power_step, -6 dBm | extracted core |
+| device_stress (own) | at most 1.5 V | **2.15 V, unmet** (pending) | rf, slow_cold, +10 dBm | extracted core |
+| sensitivity (stretch) | at most 50 mV | not run by signoff run | | |
 | regulation_model, model_agreement | at most 50 mV, 40 mV | not built | | |
 | logic_bench, logic_reset, flow_* | | not built | | |
 
-Other figures of the same run: the largest voltage across any bridge or shunt
-device (rf stress_v) is 2.20 V at typical and 2.34 V at slow_cold, both at
-+10 dBm, above the 1.5 V that the lv devices allow; the shunt leaks 0.26 uA at
-a 1.20 V rail at fast_hot (limiter_loop shunt_leak_ua); the differential port
-amplitude is 2.09 V at -6 dBm, typical; the LDO-off rail is 1.03 V in the
-efficiency run. What is not met or not built is listed in `signoff/pending`,
-which CI prints. The main open fault is that the rail stalls at 0.64 V when
-the carrier arrives on an empty store (doc/failures.md).
+The drawn blocks have their own configurations, signoff/bridge.toml and
+signoff/limiter.toml, each with DRC, LVS, extraction, one row on the block
+alone and our own check of two kit rules (layout/rules.py). Both ended with
+SIGNOFF PASS in runs of 2026-12-25: the bridge rectifies 0.799 V at slow_cold
+into 5 kohm from a 2.0 V drive (row rectified, at least 0.78 V), and the
+limiter sinks 1 mA at 1.255 to 1.258 V (row clamp_1ma). The drawn bridge is
+310.7 x 457.1 um and loads each port with 50 fF of wiring; the drawn limiter
+covers 9,533 um2.
+
+Other figures of the same run: device stress at -6 dBm is 1.68 to 1.86 V, so
++10 dBm stays higher than -6 dBm; the match puts 47% of the available power
+into the chip at -6 dBm (from the chip's admittance in the efficiency run);
+efficiency read 24.39% at a 50 ps step and 24.34% at 25 ps (scratch
+efficiency runs at typical before the new LDO and limiter). The crossings of
+the ranges are in doc/crossings.md. What is not met or not built is listed in
+`signoff/pending`, which CI prints.
 
 ## Set-up and use
 
