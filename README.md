@@ -19,6 +19,16 @@ subcircuit on the kit's sg13_lv devices, resistors and capacitors.
  tm[2:0] ── testmode ── ldo_en, lim_test, sel_* ─────────────────┴─ amux ── atest ── tester 100 Mohm || 10 pF
 ```
 
+When the carrier arrives on an empty store, a capacitor from the rail kicks
+the bias start-up, so the bias runs from a rail of 0.6 to 0.7 V, and a hold
+keeps the shunt gate at vss until a comparator on the limiter's divider sees
+the rail above about 0.97 V. The limiter's amplifier speeds up with the shunt
+current (a 1/50 replica feeds its tail) and on a positive error, so the clamp
+follows a carrier that rises from -6 to +10 dBm in 1 us. The LDO's
+compensation capacitor drives the cascode source of its amplifier rather than
+the pass gate, so the pass gate follows the rail and VREG holds through steps
+of the rail.
+
 ## Results
 
 The figures below come from one whole `signoff run signoff/ikaria.toml` on
@@ -90,33 +100,37 @@ from PyPI first.
     make demo    # the whole circuit at typical, 0 dBm: prints VRECT, VREG and the reset state
     make test    # unit tests of the measurements, then signoff run on every configuration
 
-`.ci/run` calls `make test`. CPU time of one run of each bench at typical
-(ngspice, one thread, measured by rerunning each deck of the whole run):
+`.ci/run` calls `make test`, which first writes the drawn blocks' GDS to
+build/layout (`make layout`, KLayout with the kit's PCells; the GDS is never
+committed). `make crossings` runs each block's shortest bench at the
+crossings of the ranges, outside CI (doc/crossings.md).
 
-| bench | CPU time |
-|---|---|
-| rf (0 dBm) | 143 s |
-| rf_step | 134 s |
-| efficiency | 234 s |
-| por | 23 s |
-| startup | 5.0 s |
-| iq | 4.0 s |
-| limiter_loop (10 uA) | 1.8 s |
-| readback (leg 1) | 2.7 s |
-| ldo_loop (no extra load) | 1.1 s |
+Wall time of single runs inside the whole run of 2026-12-25 (ngspice, one
+thread a run, 8 cores with up to ten runs at once, so about a fifth slower
+than alone):
 
-The whole `.ci/run` took 774 s (12.9 minutes) of wall time on 8 cores, from a
-clean clone, and ended with SIGNOFF OPEN; an earlier clean-clone run with an
-empty HOME also passed. The whole `signoff run` that gave the table took 13.3
-minutes of wall time and 93.2 minutes of CPU time.
+| bench | simulated | wall time |
+|---|---|---|
+| rf (0 dBm) | 2.5 us | 6.8 min |
+| rf_step | 2 us | 5.5 min |
+| rf_power_step | 6.5 us (8 us since) | 11.8 min |
+| rf_start | 16 us | over 22 min |
+| efficiency | 4 us | 8.7 min |
+| por, startup, iq, readback, loops | DC force or .ac | seconds to half a minute |
+
+The whole `signoff run signoff/ikaria.toml` took about 45 minutes of wall
+time on 8 cores, longer than the 30 minutes that CI aims at: the rf_start runs
+only begin once most rf runs are done, and each takes over 20 minutes.
 
 ## Layout of the project
 
 | folder | holds |
 |---|---|
 | circuit/ | one block a file: bridge, limiter, ldo, por, amux, bias, testmode (a hand netlist of sg13g2 cells), and the top level ikaria.spice |
-| bench/ | plain ngspice decks, one for each bench; bench/fixture/ holds the antenna source and L-match, and the tester's inputs and drivers |
+| layout/ | bridge.py and limiter.py, which place the kit's PCells and draw the wiring of the two drawn blocks, and rules.py, our own check of the kit's LU.b and wide-metal spacing rules |
+| bench/ | plain ngspice decks, one for each bench; bench/fixture/ holds the antenna source and L-match, the settled start of the RF benches, and the tester's inputs, drivers and tag loads |
 | measure/ | the post scripts that read each deck's waveforms and print its figures |
 | tests/ | tests of the measurements on waveforms with known answers; tests/faults/ holds the planted faults |
-| signoff/ | ikaria.toml (cells, benches, own rows, faults), the locked ikaria.limits.toml, and pending, the list of what is not met or not built |
-| doc/ | design_review.rst (faults found in the plan and what covers them), failures.md (design failures, cause and fix) |
+| signoff/ | ikaria.toml (cells, benches, own rows, faults), the locked ikaria.limits.toml, bridge.toml and limiter.toml (the drawn blocks alone), and pending, the list of what is not met or not built |
+| crossings/ | ikaria.toml, the whole configuration with the four crossing corners added, for `make crossings` |
+| doc/ | design_review.rst (faults found in the plan and what covers them), failures.md (design failures, cause and fix), crossings.md (the crossings run) |
