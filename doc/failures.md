@@ -248,3 +248,33 @@ both the series L and the capacitor, on the chip's admittance at -6 dBm taken
 from the extracted efficiency run (16.5 kohm in parallel with 115 fF), put
 47.4% of the available power into the chip against 35.8% with the old match,
 at 156 nH and 77 fF. Efficiency then read 24.4% at typical.
+
+## Limiter limit cycle at +10 dBm with a 1/25 replica
+
+With the shunt replica at 1/25 of the shunt current, the rail at +10 dBm
+cycled by about +-3 mV every 0.5 to 0.65 us at fast_hot and by +-7 mV at
+typical, where it touched 1.322 V (rf and rf_power_step runs at those
+corners). Without the error-driven boost it still cycled, and with the replica
+at 1/50 the rail at fast_hot, +10 dBm, stayed flat at 1.2587 V. The replica
+is now 1/50; the up step at slow_cold peaks at 1.306 V with it (1.3055 V at
+1/25).
+
+## RF runs at -6 dBm still drifting
+
+With the new limiter the rf runs at -6 dBm drifted by -0.21 to -0.48 uA of
+store current over their measuring window (typical and its 8 mismatch
+samples, fast_hot), against the 0.2 uA that the settled check allows: the
+start's rail current of 38 uA put the shunt below its settled share, and the
+limiter loop is slowest at small shunt currents. Runs at 38, 55 and 65 uA
+gave -0.33, +0.14 and +0.36 uA at typical, so the start is now 50 uA at
+typical and fast_hot and stays 38 uA at slow_cold, where the drift was
++0.05 uA. A pre-settle that cancels 80% of the store for the first
+microsecond did not remove the drift by itself, because the drift is the
+loop's and not the store's.
+
+## Power step down still recovering after 6.5 us
+
+At slow_cold the rail comes back from its dip after the step to -6 dBm with
+a time constant of about 1 us, and at the end of a 6.5 us run it still rose
+by 2 mV/us (0.44 uA of store current). VREG (8.6 mV) and the peak rail
+(1.270 V) were well inside their rows. The run is now 8 us long.
