@@ -45,7 +45,7 @@ the worst value.
 | main_typical | at most 50 mV | 0.56 mV (judged in that run as lacking its unit prefix; the bench now declares it as printed) | rf, tt, 0 dBm | extracted core |
 | main_corners | at most 50 mV | 1.06 mV (as main_typical) | rf, fast_hot, 0 dBm | extracted core |
 | regulation | at most 50 mV | 1.11 mV at +10 dBm (fast_hot), 0.42 mV at -6 dBm (slow_cold); -6 dBm at tt and fast_hot failed the settled check in that run (start table since corrected) | rf, fast_hot, +10 dBm | extracted core |
-| regulation_mismatch | at most 50 mV | failed the settled check in that run (rail drift -0.21 to -0.48 uA against 0.2 uA; start table since corrected) | rf, tt, -6 dBm, 8 samples | extracted core |
+| regulation_mismatch | at most 50 mV | 2.10 mV (in the clean-clone CI run of the final tree; in the whole run every sample had failed the settled check before the start was corrected) | rf, tt, -6 dBm, sample 6 of 8 | extracted core |
 | clamp | at most 1.32 V | 1.261 V | rf, slow_cold, +10 dBm | extracted core |
 | clamp_mismatch | at most 1.32 V | 1.261 V | rf, tt, +10 dBm, 8 samples | extracted core |
 | limiter_phase_margin | at least 45 deg | 54.4 deg | limiter_loop, fast_hot, 10 uA | extracted limiter |
@@ -65,8 +65,8 @@ the worst value.
 | cold_start_regulation (own) | at most 50 mV | 3.5 mV | rf_start, slow_cold | extracted core |
 | power_step_up (own) | at most 50 mV | 10.4 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
 | power_step_up_clamp (own) | at most 1.32 V | 1.311 V | rf_power_step, slow_cold, +10 dBm | extracted core |
-| power_step_down (own) | at most 50 mV | 7.9 mV at tt; 8.6 mV at slow_cold read from the data, whose 6.5 us run failed the settled check (rail still rising 2 mV/us; the run is now 8 us) | rf_power_step, -6 dBm | extracted core |
-| power_step_down_clamp (own) | at most 1.32 V | 1.271 V at tt; 1.270 V at slow_cold from the data, as above | rf_power_step, -6 dBm | extracted core |
+| power_step_down (own) | at most 50 mV | 8.6 mV (in the clean-clone CI run of the final tree, 8 us; the 6.5 us run of the whole run had failed the settled check at slow_cold) | rf_power_step, slow_cold, -6 dBm | extracted core |
+| power_step_down_clamp (own) | at most 1.32 V | 1.271 V (1.270 V at slow_cold in the CI run, as above) | rf_power_step, tt, -6 dBm | extracted core |
 | device_stress (own) | at most 1.5 V | **2.15 V, unmet** (pending) | rf, slow_cold, +10 dBm | extracted core |
 | sensitivity (stretch) | at most 50 mV | not measured: every -10 dBm run failed its settled check (rail still rising) | rf, -10 dBm | extracted core |
 | regulation_model, model_agreement | at most 50 mV, 40 mV | not built | | |
