@@ -321,3 +321,64 @@ this review and were not reviewed again as built: the limiter's replica and
 boost, the hold comparator, and the LDO's 5 pF current-buffer compensation
 with its cascode bias and dref clamp. The power-step, start-up and loop
 benches listed above are what covers them.
+
+Review of port-side limiting
+----------------------------
+
+Port shunts with a drive of their own (attempt 3 in
+doc/attempts/device_stress.md) were given to another reviewer who had no part
+in them, with the specification and the plan. The reviewer worked from short
+scratch simulations on the extracted bridge and limiter and from hand
+calculation. The shunts were not built into the product, so every finding
+below stands against that attempt and against any port-side limiter that
+follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR25
+     - The port path lies inside the limiter loop but outside limiter_loop,
+       which feeds the rail from a DC current with idle ports. After a
+       0.5 dB carrier step at +10 dBm the rail rang at 4.8 MHz (fast_hot)
+       and 7.3 MHz (slow_cold) with a damping ratio of about 0.1. The port
+       path had 36 to 200 times the rail shunt's transconductance behind a
+       drive pole at 1 to 3.5 MHz.
+     - high
+     - Not built. A port-side limiter needs its drive pole well above the
+       Miller loop's crossover and a bench of its own: a carrier step on a
+       settled rf run, with a row on the decay, at every corner.
+     - none yet (port-limiting in signoff/pending)
+   * - DR26
+     - Port shunts in saturation at the port's peak: 1.25 mA with 1.75 V
+       across a 40 um device, the hot-carrier case, which stress_v does not
+       show.
+     - medium
+     - Not built. A cascode on each port shunt, its gate on vrect, would
+       keep each device under about 0.9 V.
+     - none yet
+   * - DR27
+     - Port shunts do not act on the carrier's arrival: their drive is still
+       low when the rail first clamps (rf_step stress 2.005 V at typical).
+     - medium
+     - Not built.
+     - rf_step.stress_v
+   * - DR28
+     - The port shunts' 12 to 14 fF detune the match: efficiency 20.7% at
+       typical against 24.6%, and 26.6% with the fixed capacitor at 64 fF.
+     - medium
+     - Not built. Any port-side device enters the 0.15 pF input budget and
+       the match is retuned with it.
+     - efficiency (row efficiency)
+   * - DR29
+     - With a port shunt beside M1, leg test reads the lower-leg drop 12 mV
+       (typical) to 14 mV (fast_hot) low while the readback row still passes.
+     - low
+     - Not built. The lower leg in test would be stated as M1 in parallel
+       with the port shunt.
+     - readback against bridge_dc

@@ -278,3 +278,15 @@ At slow_cold the rail comes back from its dip after the step to -6 dBm with
 a time constant of about 1 us, and at the end of a 6.5 us run it still rose
 by 2 mV/us (0.44 uA of store current). VREG (8.6 mV) and the peak rail
 (1.270 V) were well inside their rows. The run is now 8 us long.
+
+## Port shunts leave +10 dBm above -6 dBm in device stress
+
+Shunts from the ports to vss, driven from a replica of the rail shunt,
+brought the stress at +10 dBm from 2.05 to 1.75 V at typical, but it stayed
+about 40 mV above the -6 dBm figure at every corner, and the limiter loop rang
+with a damping ratio of about 0.1 through the port path. A shunt in
+saturation sinks a nearly constant current, so the port's peak is not
+flattened and the upper PMOS still takes a narrow, high pulse there. A single
+shunt across the ports saw the full 2.1 V of differential swing itself. None
+of it was built; the runs and the review are in doc/attempts/device_stress.md
+and doc/design_review.rst (DR25 to DR29).
