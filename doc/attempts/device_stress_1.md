@@ -1,0 +1,8 @@
+# device_stress, attempt 1: port shunts on the shunt gate
+
+Two NMOS shunts from the ports to vss, gated by the rail shunt's gate. At the
+shunt gate's 0.33 V each would need about 6,000 um (3.6 pF) to hold the
+-6 dBm amplitude at +10 dBm. A 100 um trial gave 1.89 V of stress and a
+rising port amplitude, because a port shunt to vss also conducts like a
+lower leg on the low half cycle and lifts the port waveform. Recorded in the
+design review as DR19 and DR20.
