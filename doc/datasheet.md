@@ -1,0 +1,113 @@
+# ikaria datasheet
+
+ikaria turns the 915 MHz carrier of a UHF RFID reader into the 1.0 V supply
+of a passive tag. The antenna drives the two RF ports through an off-chip
+L-match. A Darlington-pair bridge rectifies the carrier into VRECT on a
+200 pF store. In each lower leg two matched NMOS sit in cascade, so their
+gate-source capacitances appear in series across the ports and each sees about
+half the swing. The upper legs are diode-connected PMOS. A shunt limiter
+clamps VRECT near 1.26 V, an LDO regulates it to VREG = 1.0 V on 100 pF, and
+a power-on reset holds rst_n low until VREG is up. A wafer-sort tester can
+drive the chip without RF through three test pins, a force pad on VRECT and an
+analog test mux.
+
+On an empty store the bias starts on the carrier's rise through a small
+capacitor from the rail, and a hold keeps the shunt gate at vss until the rail
+passes about 0.97 V, so the limiter cannot load the store while it charges.
+The limiter's amplifier speeds up with the shunt current and on a positive
+error, and the LDO's compensation capacitor drives a cascode source of its
+amplifier, so VREG holds through carrier steps from -6 to +10 dBm in 1 us.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| rfa, rfb | inout | RF, about -0.6 V to VRECT + 0.75 V | antenna ports, differential |
+| vrect | inout | 1.10 to 1.32 V | rectified rail and store; force pad in test |
+| vreg | out | 1.0 V | regulated tag supply |
+| rst_n | out | 0 or VREG | power-on reset, low while VREG is below its threshold |
+| vref | in | 0.6 V | reference, from outside the IP |
+| tm2, tm1, tm0 | in | 0 or VRECT | test-mode pins, pulled down on chip by about 500 kohm |
+| atest | out | analog | test-mux output to the tester |
+| vss | | 0 | ground and substrate |
+
+## Test modes
+
+An open pin reads 0, so a tag in the field is always in run mode.
+
+| tm2 tm1 tm0 | mode | LDO | limiter onset | mux reads |
+|---|---|---|---|---|
+| 000 | run | on | 1.25 V | nothing |
+| 001 | ldo_off | off | 1.25 V | nothing |
+| 010 | force | on | 1.40 V | vreg |
+| 100 | leg_a | on | 1.40 V | rfa |
+| 101 | leg_b | on | 1.40 V | rfb |
+| 011, 110, 111 | run | on | 1.25 V | nothing |
+
+The limiter stays armed in every mode. In the force and leg codes its onset
+moves to 1.40 V, so the pad can be forced to 1.32 V without clamp current
+while the rail is still clamped below the 1.5 V rating of the lv devices.
+
+## Wafer-sort procedures
+
+DC force. The tester sets tm = 010 and forces the vrect pad from 0 V to the
+test voltage (0.8 to 1.3 V) through its own source. The RF pads are left on
+idle channels. The mux reads VREG on atest into the tester's 100 Mohm and
+10 pF.
+
+Quiescent current. In DC force at 1.2 V the pad current is the quiescent
+current of the whole chip with the LDO on and unloaded. The pin drivers and
+the pull-downs are not counted. It is read after the reset has released.
+
+Reset threshold. In DC force the pad is ramped from 1.3 V to 0.8 V and back
+at 1 V/ms. The tester reads VREG on atest at each edge of rst_n: the rising
+edge gives the rise threshold and the falling edge the fall threshold. Their
+difference is the hysteresis.
+
+Leg test. The tester sets tm = 100 (legs on rfa) or 101 (legs on rfb) and
+holds the pad at the supply. For a lower leg it pulls 10 uA out of the
+selected RF pad and holds the other RF pad at the pad voltage, which turns on
+that leg's second NMOS. For an upper leg it pushes 10 uA into the selected
+pad and holds the other at 0 V. The mux reads the selected RF node, so the
+leg's drop is the pad voltage (upper leg) or 0 V (lower leg) less the
+reading.
+
+## Electrical characteristics
+
+Worst figure of every row over the corners tt (1.2 V, 27 C), slow_cold (ss,
+1.1 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives) and
+over the mismatch samples where a row has them. "Extracted" means the bridge
+and limiter from their drawn layout (capacitance only) with the other blocks
+as schematics with estimated wire loads; "schematic" means every block as a
+schematic. The run names the bench, corner and parameters of the worst
+figure in the whole signoff run and CI runs listed in the README.
+
+| quantity | condition | limit | worst figure | view | run |
+|---|---|---|---|---|---|
+| VREG error | 10 uA load, 0 dBm, tt | at most 50 mV | 0.56 mV | extracted | rf, tt, 0 dBm |
+| VREG error | 10 uA load, 0 dBm, every corner | at most 50 mV | 1.06 mV | extracted | rf, fast_hot, 0 dBm |
+| VREG error | 10 uA load, -6 and +10 dBm, every corner | at most 50 mV | 1.11 mV | extracted | rf, fast_hot, +10 dBm |
+| VREG error | as above, 8 mismatch samples | at most 50 mV | 2.10 mV | extracted | rf, tt, -6 dBm |
+| VRECT peak | +10 dBm, every corner | at most 1.32 V | 1.261 V | extracted | rf, slow_cold, +10 dBm |
+| efficiency | -6 dBm, LDO off, 20 kohm, match loss counted | at least 15% | 24.6% | extracted | efficiency, tt, -6 dBm |
+| limiter phase margin | 10 uA, 1 mA, 8 mA of shunt current | at least 45 deg | 54.4 deg | extracted | limiter_loop, fast_hot, 10 uA |
+| LDO phase margin | 0 to 20 uA beyond divider and reset | at least 45 deg | 78.1 deg | schematic | ldo_loop, fast_hot, no extra load |
+| reset rise | untrimmed | 0.85 to 0.95 V | 0.901 to 0.902 V (0.895 to 0.907 V in 29 of 30 samples) | schematic | por, every corner; por, tt, 30 samples |
+| reset hysteresis | untrimmed | at least 40 mV | 64.1 mV (62.9 mV in 29 of 30 samples) | schematic | por, fast_hot; por, tt, 30 samples |
+| start-up | reset release after the pad ramp | at most 100 us | 3.63 us | schematic | startup, slow_cold |
+| quiescent current | DC force at 1.2 V | at most 8 uA | 3.97 uA | schematic | iq, tt |
+| leg readback | 10 uA forced, every leg | at most 20 mV | 1.49 mV | schematic | readback, tt, leg 4 |
+| VRECT peak on arrival | carrier to +10 dBm on an empty store | at most 1.32 V | 1.311 V | extracted | rf_step, fast_hot |
+| reset release from an empty store | -6 dBm, 1 us rise | at most 100 us | 8.93 us | extracted | rf_start, slow_cold |
+| VREG through a carrier step | -6 to +10 dBm and back in 1 us | at most 50 mV | 10.4 mV | extracted | rf_power_step, slow_cold, up |
+| device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.15 V, not met | extracted | rf, slow_cold, +10 dBm |
+| device voltage | -6 dBm | | 1.68 to 1.86 V | extracted | rf, every corner, -6 dBm |
+
+The device voltage is the largest voltage between two terminals of any bridge
+or shunt device. It is not met: each port peaks at the rail plus the upper
+leg's drop, 2.0 V at typical and +10 dBm, against the 1.5 V drain-source
+rating of the kit's lv devices (doc/attempts/device_stress.md).
+
+The reset rows hold in 29 of 30 mismatch samples. Sample 21 of the typical
+mismatch run stops with a timestep too small at the reset's release, and its
+figures are missing.
