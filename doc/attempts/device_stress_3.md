@@ -34,6 +34,8 @@ the fixed capacitor at 64 fF), and that the lower-leg drop in leg test reads
 12 to 14 mV low. A variant with each shunt's gate fed through 190 kohm, so
 that the port lifts its own gate through Cgd, put the drive at 0.23 V, where
 its pole is slow, and the rail limit-cycled between 1.21 and 1.28 V with a
-period of about 2 us (typical, +10 dBm).
+period of about 2 us (typical, +10 dBm). Without the 80 fF on the drive the same variant
+settled, with either 40 um shunts and a diode ten times stronger or 20 um
+shunts, but the stress rose to 1.81 to 1.82 V (typical, +10 dBm, 6 us).
 
 The attempt was not built into the product.
