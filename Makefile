@@ -16,7 +16,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 # whole circuit at typical, 0 dBm: VRECT, VREG and the reset state
-demo: deps
+demo: deps logic
 	signoff sim signoff/ikaria.toml rf --corner tt --at pin_dbm=0 --samples 0
 
 # drawn blocks, from their scripts in layout/
@@ -28,11 +28,22 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout/pcells-$*
 	TMPDIR=$(abspath build/layout/pcells-$*) $(LAYOUT_PYTHON) $< $@
 
+# test-mode decode in the kit's cells, simulated in every deck
+.PHONY: logic flow
+logic: build/logic/testmode.spice
+
+build/logic/testmode.spice: rtl/testmode.sv rtl/netlist.py
+	$(PYTHON) -m rtl.netlist rtl/testmode.sv testmode $@
+
+# the kit's stock OpenROAD flow on the decode, as signoff runs it
+flow:
+	$(PYTHON) -m flow.run
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; SIGNOFF OPEN (all misses pending) passes
-signoff: deps layout
+signoff: deps layout logic
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
@@ -44,7 +55,7 @@ test: unit signoff
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 CROSSING_BENCHES := startup por iq readback limiter_loop ldo_loop rf_step
-crossings: deps layout
+crossings: deps layout logic
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/ikaria.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
