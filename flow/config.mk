@@ -14,7 +14,7 @@ export SDC_FILE = $(TESTMODE_FLOW)/testmode.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# tiny die: the ring on TopMetal1 and 2 needs the platform's 17.5 um margin
+# tiny die: the platform grid needs its 17.5 um ring margin and 60 um of core for the TopMetal1 stripes
 export DIE_AREA = 0 0 95 95
 export CORE_AREA = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY = 0.3

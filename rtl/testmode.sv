@@ -1,4 +1,4 @@
-// Test-pin decode on the vrect rail; no clock, the outputs follow the pins.
+// Clockless decode of the test pins into the block enables and mux selects
 module testmode (
     input  logic [2:0] tm,
     output logic       ldo_en,

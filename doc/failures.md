@@ -278,3 +278,24 @@ At slow_cold the rail comes back from its dip after the step to -6 dBm with
 a time constant of about 1 us, and at the end of a 6.5 us run it still rose
 by 2 mV/us (0.44 uA of store current). VREG (8.6 mV) and the peak rail
 (1.270 V) were well inside their rows. The run is now 8 us long.
+
+## Stock flow's power grid on a 30 um core
+
+The first run of the test-mode logic through the stock flow stopped in the
+power grid with PDN-0185: the platform's TopMetal1 stripes (offset 13.6 um,
+rings 5 um wide) did not fit a 30 um core. We kept the platform's grid and
+made the core 60 um square in a 95 um die, after which the whole flow runs in
+about a minute.
+
+## Corner slack in OpenROAD 26Q2
+
+The STA in the installed OpenROAD names its corners scenes, so
+sta::find_corner does not exist and the per-corner slack script failed on its
+first call. flow/corner_slack.tcl now asks sta::worst_slack with -scene for
+each name in CORNERS, and flow/run.py checks the worst of the two against the
+flow's own finish metric.
+
+## Icarus and a bit-select on a function call
+
+Icarus 13 rejects expected(tm)[i] with a syntax error, so the logic bench
+copies the reference value into a variable before comparing it bit by bit.
