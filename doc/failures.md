@@ -290,3 +290,24 @@ flattened and the upper PMOS still takes a narrow, high pulse there. A single
 shunt across the ports saw the full 2.1 V of differential swing itself. None
 of it was built; the runs and the review are in doc/attempts/device_stress.md
 and doc/design_review.rst (DR25 to DR29).
+
+## Stock flow's power grid on a 30 um core
+
+The first run of the test-mode logic through the stock flow stopped in the
+power grid with PDN-0185: the platform's TopMetal1 stripes (offset 13.6 um,
+rings 5 um wide) did not fit a 30 um core. We kept the platform's grid and
+made the core 60 um square in a 95 um die, after which the whole flow runs in
+about a minute.
+
+## Corner slack in OpenROAD 26Q2
+
+The STA in the installed OpenROAD names its corners scenes, so
+sta::find_corner does not exist and the per-corner slack script failed on its
+first call. flow/corner_slack.tcl now asks sta::worst_slack with -scene for
+each name in CORNERS, and flow/run.py checks the worst of the two against the
+flow's own finish metric.
+
+## Icarus and a bit-select on a function call
+
+Icarus 13 rejects expected(tm)[i] with a syntax error, so the logic bench
+copies the reference value into a variable before comparing it bit by bit.
