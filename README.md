@@ -67,10 +67,14 @@ the worst value.
 | power_step_up_clamp (own) | at most 1.32 V | 1.311 V | rf_power_step, slow_cold, +10 dBm | extracted core |
 | power_step_down (own) | at most 50 mV | 8.6 mV (in the clean-clone CI run of the final tree, 8 us; the 6.5 us run of the whole run had failed the settled check at slow_cold) | rf_power_step, slow_cold, -6 dBm | extracted core |
 | power_step_down_clamp (own) | at most 1.32 V | 1.271 V (1.270 V at slow_cold in the CI run, as above) | rf_power_step, tt, -6 dBm | extracted core |
-| device_stress (own) | at most 1.5 V | **2.15 V, unmet** (pending) | rf, slow_cold, +10 dBm | extracted core |
+| device_stress (own) | at most 1.5 V | **2.15 V, unmet**, out of reach after three recorded attempts (doc/attempts/device_stress.md; pending) | rf, slow_cold, +10 dBm | extracted core |
 | sensitivity (stretch) | at most 50 mV | not measured: every -10 dBm run failed its settled check (rail still rising) | rf, -10 dBm | extracted core |
 | regulation_model, model_agreement | at most 50 mV, 40 mV | not built | | |
-| logic_bench, logic_reset, flow_* | | not built | | |
+| logic_bench | 0 mismatches | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
+| flow_violations | 0 | 0 | flow (`signoff sim`, tt) | stock flow |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 5.348 ns, 5.739 ns | flow (`signoff sim`, tt) | stock flow, 5% derate |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 4.338 ns, 4.136 ns | flow (`signoff sim`, tt) | stock flow, 5% derate |
 
 The drawn blocks have their own configurations, signoff/bridge.toml and
 signoff/limiter.toml, each with DRC, LVS, extraction, one row on the block
@@ -82,7 +86,9 @@ limiter sinks 1 mA at 1.255 to 1.258 V (row clamp_1ma). The drawn bridge is
 covers 9,533 um2.
 
 Other figures of the same run: device stress at -6 dBm is 1.68 to 1.86 V, so
-+10 dBm stays higher than -6 dBm; the match puts 47% of the available power
++10 dBm stays higher than -6 dBm (port shunts with a drive of their own
+brought +10 dBm to 1.749 V against 1.705 V at -6 dBm at typical in scratch
+runs, with a limiter loop close to instability, and were not built); the match puts 47% of the available power
 into the chip at -6 dBm (from the chip's admittance in the efficiency run);
 efficiency read 24.39% at a 50 ps step and 24.34% at 25 ps (scratch
 efficiency runs at typical before the new LDO and limiter). The crossings of
@@ -127,11 +133,13 @@ only begin once most rf runs are done, and each takes over 20 minutes.
 
 | folder | holds |
 |---|---|
-| circuit/ | one block a file: bridge, limiter, ldo, por, amux, bias, testmode (a hand netlist of sg13g2 cells), and the top level ikaria.spice |
+| circuit/ | one block a file: bridge, limiter, ldo, por, amux, bias, and the top level ikaria.spice |
+| rtl/ | testmode.sv, the test-mode decode, and netlist.py, which synthesises it with Yosys into the kit's cells and writes the SPICE netlist that every deck simulates (build/logic/testmode.spice, `make logic`) |
+| flow/ | the kit's stock OpenROAD flow on the decode (run.py, config.mk, testmode.sdc with a virtual clock and a 5% derate); the flow's `make lvs` fails as installed and is left out |
 | layout/ | bridge.py and limiter.py, which place the kit's PCells and draw the wiring of the two drawn blocks, and rules.py, our own check of the kit's LU.b and wide-metal spacing rules |
 | bench/ | plain ngspice decks, one for each bench; bench/fixture/ holds the antenna source and L-match, the settled start of the RF benches, and the tester's inputs, drivers and tag loads |
 | measure/ | the post scripts that read each deck's waveforms and print its figures |
-| tests/ | tests of the measurements on waveforms with known answers; tests/faults/ holds the planted faults |
+| tests/ | tests of the measurements on waveforms with known answers; tests/logic/ holds the self-checking logic bench and the reset run; tests/faults/ holds the planted faults |
 | signoff/ | ikaria.toml (cells, benches, own rows, faults), the locked ikaria.limits.toml, bridge.toml and limiter.toml (the drawn blocks alone), and pending, the list of what is not met or not built |
 | crossings/ | ikaria.toml, the whole configuration with the four crossing corners added, for `make crossings` |
-| doc/ | design_review.rst (faults found in the plan and what covers them), failures.md (design failures, cause and fix), crossings.md (the crossings run) |
+| doc/ | datasheet.md, design_review.rst (faults found in the plan and what covers them), failures.md (design failures, cause and fix), crossings.md (the crossings run), attempts/ (the analysis and attempt records of rows out of reach) |
