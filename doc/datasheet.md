@@ -48,6 +48,15 @@ The limiter stays armed in every mode. In the force and leg codes its onset
 moves to 1.40 V, so the pad can be forced to 1.32 V without clamp current
 while the rail is still clamped below the 1.5 V rating of the lv devices.
 
+The decode is rtl/testmode.sv, synthesised by Yosys into eight of the kit's
+standard cells on the VRECT rail. Its self-checking bench drives all eight
+codes and finds no mismatch against a reference table, and a run from
+power-up with the pins at their pull-down defaults leaves no output unknown
+(logic bench in Icarus). The stock OpenROAD flow places and routes it with no
+violation, and with a 10 ns virtual clock on its pin-to-pin paths and a 5%
+derate the worst slacks are 5.35 ns (setup) and 4.14 ns (hold) over the slow
+and fast corners (flow bench).
+
 ## Wafer-sort procedures
 
 DC force. The tester sets tm = 010 and forces the vrect pad from 0 V to the
