@@ -54,3 +54,12 @@ crossings: deps layout
 
 clean:
 	rm -rf build
+
+# Verilog-A model, compiled for ngspice before the model benches run
+.PHONY: model
+model: build/model/ikaria.osdi
+signoff: model
+
+build/model/ikaria.osdi: model/ikaria.va
+	mkdir -p build/model
+	openvaf $< -o $@
