@@ -16,13 +16,16 @@ CHARGE = 1.602176634e-19
 LEG_FLOOR_A = 100e-9
 LIMITER_FLOOR_A = 1e-6
 LIMITER_TOP_A = 5e-3
+LIMITER_STEP_V = 1e-3
+# currents above this many times the least one are the shunt's
+LIMITER_SPLIT = 4
 
 # a fit whose rms residual exceeds these has not found the law
 LEG_RMS = 0.15
 LIMITER_RMS = 0.15
 LDO_RMS_V = 3e-3
 
-LEG_NAMES = ("is", "vth", "n", "theta")
+LEG_NAMES = ("is", "vth", "n", "theta", "grev")
 
 
 class FitError(MeasureError):
@@ -37,11 +40,13 @@ def softplus(x):
     return np.logaddexp(0.0, x)
 
 
-def leg_current(v, is_, vth, n, theta, vt):
-    """Forward current of a diode-connected MOS leg at forward voltage v."""
-    forward = softplus((np.asarray(v, dtype=float) - vth) / (2 * n * vt))
+def leg_current(v, is_, vth, n, theta, grev, vt):
+    """Current of a diode-connected MOS leg at forward voltage v, with its
+    junction leakage as a conductance."""
+    v = np.asarray(v, dtype=float)
+    forward = softplus((v - vth) / (2 * n * vt))
     reverse = softplus(-vth / (2 * n * vt))
-    return is_ * (forward**2 / (1 + theta * forward) - reverse**2 / (1 + theta * reverse))
+    return is_ * (forward**2 / (1 + theta * forward) - reverse**2 / (1 + theta * reverse)) + grev * v
 
 
 def port_current(v, rail, low, up, vt):
@@ -108,23 +113,22 @@ def fit_legs(voltage, current, rail, vt):
     voltage, current = _checked("bridge legs", voltage, current, least=20)
     if voltage.min() > -0.3 or voltage.max() < rail + 0.3:
         raise FitError("bridge legs: the sweep must reach 0.3 V beyond vss and beyond the rail")
-    lower_forward = current[voltage < -0.3]
-    upper_forward = current[voltage > rail + 0.3]
-    if not (np.all(lower_forward < -1e-6) and np.all(upper_forward > 1e-6)):
+    lowest, highest = np.argmin(voltage), np.argmax(voltage)
+    if not (current[lowest] < -1e-6 and current[highest] > 1e-6):
         raise FitError("bridge legs: no forward current out of the port below vss and into it above the rail")
 
     def unpack(x):
-        low = (10 ** x[0], x[1], x[2], x[3])
-        up = (10 ** x[4], x[5], x[6], x[7])
+        low = (10 ** x[0], x[1], x[2], x[3], 10 ** x[4])
+        up = (10 ** x[5], x[6], x[7], x[8], 10 ** x[9])
         return low, up
 
     def residual(x):
         model = port_current(voltage, rail, *unpack(x), vt)
         return np.arcsinh(model / LEG_FLOOR_A) - np.arcsinh(current / LEG_FLOOR_A)
 
-    start = [-4, 0.3, 1.4, 0.1] * 2
-    lower = [-9, -0.3, 1.0, 0.0] * 2
-    upper = [0, 1.0, 4.0, 10.0] * 2
+    start = [-4, 0.3, 1.4, 0.1, -9] * 2
+    lower = [-9, -0.3, 1.0, 0.0, -15] * 2
+    upper = [0, 1.0, 4.0, 10.0, -4] * 2
     x, rms = _solve("bridge legs", residual, start, lower, upper, LEG_RMS)
     low, up = unpack(x)
     fitted = {f"low_{key}": value for key, value in zip(LEG_NAMES, low)}
@@ -143,10 +147,25 @@ def capacitance(frequency, current, drive_v=1.0):
     return value
 
 
+def limiter_voltage(current, iq, g, is_, von, vs):
+    """Rail at which the limiter draws the given current, by bisection (the current rises with the rail)."""
+    current = np.asarray(current, dtype=float)
+    low, high = np.full_like(current, von - 1.0), np.full_like(current, von + 1.0)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        above = limiter_current(middle, iq, g, is_, von, vs) > current
+        low = np.where(above, low, middle)
+        high = np.where(above, middle, high)
+    return 0.5 * (low + high)
+
+
 def fit_limiter(voltage, current):
     """Clamp law of the limiter from its rail current against the rail.
 
-    Only currents up to LIMITER_TOP_A are fitted. Past it the shunt gate has
+    Below the onset the error is taken in current, past it in rail voltage
+    (in LIMITER_STEP_V): there the current rises by decades within a
+    millivolt, and at fast_hot it steps from 22 uA to 4 mA within 1 mV. Only
+    currents up to LIMITER_TOP_A are fitted. Past it the shunt gate has
     reached its swing and the current rises ever more slowly, which the clamp
     law does not follow, and the rail never carries that much at +10 dBm.
     """
@@ -158,17 +177,34 @@ def fit_limiter(voltage, current):
     used = current <= LIMITER_TOP_A
     voltage, current = voltage[used], current[used]
     onset = float(np.interp(100e-6, current, voltage))
+    clamping = current > LIMITER_SPLIT * current.min()
+
+    def unpack(x):
+        return x[0], x[1], 10 ** x[2], x[3], x[4]
 
     def residual(x):
-        model = limiter_current(voltage, x[0], x[1], 10 ** x[2], x[3], x[4])
-        return np.arcsinh(model / LIMITER_FLOOR_A) - np.arcsinh(current / LIMITER_FLOOR_A)
+        law = unpack(x)
+        below = np.arcsinh(limiter_current(voltage, *law) / LIMITER_FLOOR_A) - np.arcsinh(current / LIMITER_FLOOR_A)
+        above = (limiter_voltage(current, *law) - voltage) / LIMITER_STEP_V
+        return np.where(clamping, above, below)
 
-    start = [0.0, 1e-6, -3.0, onset, 2e-3]
-    lower = [-1e-4, -1e-4, -8, onset - 0.1, 1e-5]
-    upper = [1e-4, 1e-4, 0, onset + 0.1, 0.1]
-    x, rms = _solve("limiter", residual, start, lower, upper, LIMITER_RMS)
+    # starts spread over the exponential slope below the onset
+    lower = [-1e-4, 0, -8, onset - 0.1, 1e-5]
+    upper = [1e-4, 1e-4, -1, onset + 0.1, 0.1]
+    best, failure = None, None
+    for slope in (0.3e-3, 1e-3, 3e-3):
+        start = [0.0, 1e-6, -3.0, onset, slope]
+        try:
+            found = _solve("limiter", residual, start, lower, upper, LIMITER_RMS)
+        except FitError as error:
+            failure = error
+            continue
+        if best is None or found[1] < best[1]:
+            best = found
+    if best is None:
+        raise failure
     names = ("lim_iq", "lim_g", "lim_is", "lim_von", "lim_vs")
-    return dict(zip(names, (x[0], x[1], 10 ** x[2], x[3], x[4]))), rms
+    return dict(zip(names, unpack(best[0]))), best[1]
 
 
 def fit_ldo(rail, load, vreg):

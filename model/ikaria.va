@@ -14,12 +14,14 @@ module ikaria(rfa, rfb, vrect, vreg, vss);
     (* type="instance" *) parameter real low_vth = 0.4;
     (* type="instance" *) parameter real low_n = 1.5 from (0:inf);
     (* type="instance" *) parameter real low_theta = 0 from [0:inf);
+    (* type="instance" *) parameter real low_grev = 0 from [0:inf);
 
     // upper leg, diode-connected PMOS (port to vrect)
     (* type="instance" *) parameter real up_is = 1e-6 from (0:inf);
     (* type="instance" *) parameter real up_vth = 0.4;
     (* type="instance" *) parameter real up_n = 1.5 from (0:inf);
     (* type="instance" *) parameter real up_theta = 0 from [0:inf);
+    (* type="instance" *) parameter real up_grev = 0 from [0:inf);
 
     // port pair and store
     (* type="instance" *) parameter real cport = 0 from [0:inf);
@@ -59,14 +61,15 @@ module ikaria(rfa, rfb, vrect, vreg, vss);
     endfunction
 
     // diode-connected MOS: forward channel at v less the reverse one at zero,
-    // so a reverse bias leaves the off-state leakage
+    // so a reverse bias leaves the off-state leakage, plus junction leakage
     analog function real leg;
-        input v, is, vth, n, theta, vt;
-        real v, is, vth, n, theta, vt, forward, reverse;
+        input v, is, vth, n, theta, grev, vt;
+        real v, is, vth, n, theta, grev, vt, forward, reverse;
         begin
             forward = softplus((v - vth) / (2 * n * vt));
             reverse = softplus(-vth / (2 * n * vt));
-            leg = is * (forward * forward / (1 + theta * forward) - reverse * reverse / (1 + theta * reverse));
+            leg = is * (forward * forward / (1 + theta * forward) - reverse * reverse / (1 + theta * reverse))
+                + grev * v;
         end
     endfunction
 
@@ -85,10 +88,10 @@ module ikaria(rfa, rfb, vrect, vreg, vss);
         vt = $vt;
 
         // bridge legs
-        I(vss, rfa) <+ leg(V(vss, rfa), low_is, low_vth, low_n, low_theta, vt);
-        I(vss, rfb) <+ leg(V(vss, rfb), low_is, low_vth, low_n, low_theta, vt);
-        I(rfa, vrect) <+ leg(V(rfa, vrect), up_is, up_vth, up_n, up_theta, vt);
-        I(rfb, vrect) <+ leg(V(rfb, vrect), up_is, up_vth, up_n, up_theta, vt);
+        I(vss, rfa) <+ leg(V(vss, rfa), low_is, low_vth, low_n, low_theta, low_grev, vt);
+        I(vss, rfb) <+ leg(V(vss, rfb), low_is, low_vth, low_n, low_theta, low_grev, vt);
+        I(rfa, vrect) <+ leg(V(rfa, vrect), up_is, up_vth, up_n, up_theta, up_grev, vt);
+        I(rfb, vrect) <+ leg(V(rfb, vrect), up_is, up_vth, up_n, up_theta, up_grev, vt);
 
         // ports and store
         I(rfa, rfb) <+ ddt(cport * V(rfa, rfb));

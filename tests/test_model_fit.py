@@ -6,8 +6,8 @@ from model.bench import absolute_includes, dbm_tag, ROOT
 
 VT = fit.thermal_voltage(27.0)
 RAIL = 1.25
-LOW = (3e-4, 0.38, 1.13, 0.05)
-UP = (8e-5, 0.36, 1.14, 0.02)
+LOW = (3e-4, 0.38, 1.13, 0.05, 5e-9)
+UP = (8e-5, 0.36, 1.14, 0.02, 2e-9)
 LIMITER = {"lim_iq": 0.2e-6, "lim_g": 0.9e-6, "lim_is": 1.1e-3, "lim_von": 1.2585, "lim_vs": 0.7e-3}
 LDO = {"ldo_vset": 1.0004, "ldo_rout": 60.0, "ldo_vdo": 0.01, "ldo_rdo": 1100.0, "ldo_ismooth": 5e-6}
 
@@ -37,15 +37,19 @@ def test_legs_recovered():
         assert fitted[f"{side}_vth"] == pytest.approx(known[1], abs=2e-3)
         assert fitted[f"{side}_n"] == pytest.approx(known[2], rel=0.01)
         assert fitted[f"{side}_is"] == pytest.approx(known[0], rel=0.05)
+        assert fitted[f"{side}_grev"] == pytest.approx(known[4], rel=0.05)
 
 
 def test_leg_law_directions():
     # the lower leg draws current out of the port below vss, the upper one pushes it in above the rail
     assert fit.port_current(-0.5, RAIL, LOW, UP, VT) < -1e-4
     assert fit.port_current(RAIL + 0.5, RAIL, LOW, UP, VT) > 1e-5
-    # reverse leakage saturates instead of growing with the reverse voltage
-    assert fit.leg_current(-1.0, *LOW, VT) == pytest.approx(fit.leg_current(-0.5, *LOW, VT), rel=1e-3)
-    assert fit.leg_current(-0.5, *LOW, VT) < 0
+    # the channel's reverse leakage saturates, the junction's grows with the reverse voltage
+    channel = LOW[:4] + (0.0,)
+    assert fit.leg_current(-1.0, *channel, VT) == pytest.approx(fit.leg_current(-0.5, *channel, VT), rel=1e-3)
+    assert fit.leg_current(-0.5, *channel, VT) < 0
+    junction = fit.leg_current(-1.0, *LOW, VT) - fit.leg_current(-1.0, *channel, VT)
+    assert junction == pytest.approx(-5e-9, rel=1e-6)
 
 
 def test_limiter_recovered():
