@@ -134,21 +134,23 @@ def model_deck(fitted, dbm):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(vrect) v(vreg)",
+        "save v(vrect) v(vreg) v(rfa) v(rfb)",
         f"tran {MODEL_STEP:g} {MODEL_STOP:g} 0 {MODEL_STEP:g}",
-        "wrdata model_rf.dat v(vrect) v(vreg)",
+        "wrdata model_rf.dat v(vrect) v(vreg) v(rfa) v(rfb)",
         ".endc",
     ])
 
 
 def model_point(folder, fitted, dbm):
-    """Mean VRECT and worst |VREG - 1.0 V| of the model over the last microsecond, settled."""
+    """Mean VRECT, worst |VREG - 1.0 V| and port amplitude of the model over the last microsecond, settled."""
     where = simulate(folder / f"model_{dbm_tag(dbm)}", "model_rf", f"ikaria model at {dbm} dBm", model_deck(fitted, dbm))
-    time, vrect, vreg = read_columns(where / "model_rf.dat", 2)
+    time, vrect, vreg, rfa, rfb = read_columns(where / "model_rf.dat", 4)
     last = time[-1] - SETTLED
     settle.require_settled("model vrect", time, vrect, fitted["cstore"], TAG_LOAD, last)
     settle.require_settled("model vreg", time, vreg, fitted["cvreg"], TAG_LOAD, last)
-    return waveform.time_mean(time, vrect, last), waveform.worst_deviation(time, vreg, rf.VREG_TARGET, last)
+    low, high = waveform.extreme(time, rfa - rfb, last)
+    return (waveform.time_mean(time, vrect, last), waveform.worst_deviation(time, vreg, rf.VREG_TARGET, last),
+            0.5 * (high - low))
 
 
 def transistor_point(folder, dbm):
@@ -182,7 +184,7 @@ def model_bench(folder):
     print_fit(fitted, quality)
     errors, rails = [], []
     for dbm in SWEEP_DBM:
-        vrect, error = model_point(folder, fitted, dbm)
+        vrect, error, _ = model_point(folder, fitted, dbm)
         rails.append(vrect)
         errors.append(error)
         emit(f"vreg_error_{dbm_tag(dbm)}_mv", 1e3 * error)
@@ -196,14 +198,19 @@ def agreement_bench(folder, jobs):
     fitted, quality = block_runs(folder / "blocks")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         transistors = {dbm: pool.submit(transistor_point, folder, dbm) for dbm in AGREEMENT_DBM}
-        measured = {dbm: future.result()["vrect_mean_v"] for dbm, future in transistors.items()}
-    models = {dbm: model_point(folder, fitted, dbm)[0] for dbm in AGREEMENT_DBM}
+        measured = {dbm: future.result() for dbm, future in transistors.items()}
+    models = {dbm: model_point(folder, fitted, dbm) for dbm in AGREEMENT_DBM}
     print("view: model, fitted to block runs at this corner, against transistors")
     print_fit(fitted, quality)
+    # The port amplitude shows the bridge and port laws, which the clamp hides from VRECT.
     for dbm in AGREEMENT_DBM:
-        emit(f"vrect_model_{dbm_tag(dbm)}_v", models[dbm])
-        emit(f"vrect_transistors_{dbm_tag(dbm)}_v", measured[dbm])
-    difference = fit.worst_difference([models[dbm] for dbm in AGREEMENT_DBM], [measured[dbm] for dbm in AGREEMENT_DBM])
+        tag = dbm_tag(dbm)
+        emit(f"vrect_model_{tag}_v", models[dbm][0])
+        emit(f"vrect_transistors_{tag}_v", measured[dbm]["vrect_mean_v"])
+        emit(f"port_amplitude_model_{tag}_v", models[dbm][2])
+        emit(f"port_amplitude_transistors_{tag}_v", measured[dbm]["port_amplitude_v"])
+    difference = fit.worst_difference([models[dbm][0] for dbm in AGREEMENT_DBM],
+                                      [measured[dbm]["vrect_mean_v"] for dbm in AGREEMENT_DBM])
     emit("vrect_error_mv", 1e3 * difference)
 
 

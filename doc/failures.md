@@ -278,3 +278,19 @@ At slow_cold the rail comes back from its dip after the step to -6 dBm with
 a time constant of about 1 us, and at the end of a 6.5 us run it still rose
 by 2 mV/us (0.44 uA of store current). VREG (8.6 mV) and the peak rail
 (1.270 V) were well inside their rows. The run is now 8 us long.
+
+## Model fit at slow_cold and fast_hot
+
+The first fit of the model passed at typical and failed at both other
+corners (bench model, signoff sim at slow_cold and fast_hot). The limiter's
+rail current steps down by about 40 nA where the start-up hold lets go,
+which is 0.97 V at typical and near 1.0 V at slow_cold, so a sweep from 1.0 V
+was not monotonic there. At fast_hot the junction leakage of the legs (0.1 to
+0.4 uA, growing with the reverse voltage) left a leg residual of 0.39 against
+the 0.15 allowed, because the channel's off current alone saturates. And at
+fast_hot the limiter's DC current steps from 22 uA at 1.260 V to 4.35 mA at
+1.261 V, where a fit in current found a wrong minimum 13 to 21 mV off. The
+limiter sweep now starts at 1.05 V, each leg has a leakage conductance, and
+past its onset the clamp law is fitted in rail voltage. All three corners
+then fit within 0.8 mV of the limiter's rail. At fast_hot lim_is stops at its
+bound of 0.1 A, because the step leaves nothing of the linear part to fit.
