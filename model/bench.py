@@ -4,7 +4,6 @@ import concurrent.futures
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np

@@ -6,8 +6,9 @@ module ikaria(rfa, rfb, vrect, vreg, vss);
     inout rfa, rfb, vrect, vreg, vss;
     electrical rfa, rfb, vrect, vreg, vss;
 
-    // The defaults only let the module compile and run; every value comes
-    // from the block runs, passed as instance parameters.
+    // The defaults only let the module compile. Every value comes from the
+    // block runs as an instance parameter, and a set point of 0 V shows one
+    // that was not passed.
 
     // lower leg, Darlington pair (vss to port)
     (* type="instance" *) parameter real low_is = 1e-6 from (0:inf);
@@ -36,7 +37,7 @@ module ikaria(rfa, rfb, vrect, vreg, vss);
     (* type="instance" *) parameter real lim_vs = 0.01 from (0:inf);
 
     // LDO: set point with output resistance, dropout with pass resistance
-    (* type="instance" *) parameter real ldo_vset = 1.0;
+    (* type="instance" *) parameter real ldo_vset = 0;
     (* type="instance" *) parameter real ldo_rout = 1 from (0:inf);
     (* type="instance" *) parameter real ldo_vdo = 0;
     (* type="instance" *) parameter real ldo_rdo = 1 from (0:inf);

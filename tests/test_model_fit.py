@@ -197,3 +197,11 @@ def test_includes_made_absolute():
 
 def test_dbm_tags():
     assert [dbm_tag(dbm) for dbm in (-6, 0, 4)] == ["m6", "p0", "p4"]
+
+
+def test_log_errors_are_found():
+    from model.bench import FAILED
+    assert FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert FAILED.search("Error: no such vector v(vrect)")
+    assert not FAILED.search("OSDI(debug) n.xdut.xpor.xrdiv7.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax")
+    assert not FAILED.search("Warning: redefinition of .subckt sg13g2_inv_1, ignored")
