@@ -283,9 +283,9 @@ by 2 mV/us (0.44 uA of store current). VREG (8.6 mV) and the peak rail
 
 The first fit of the model passed at typical and failed at both other
 corners (bench model, signoff sim at slow_cold and fast_hot). The limiter's
-rail current steps down by about 40 nA where the start-up hold lets go,
-which is 0.97 V at typical and near 1.0 V at slow_cold, so a sweep from 1.0 V
-was not monotonic there. At fast_hot the junction leakage of the legs (0.1 to
+rail current falls over a few millivolts where the start-up hold lets go (a
+bump of 0.9 uA near 0.98 V at typical, a fall of 60 nA at 1.00 V at
+slow_cold), so a sweep from 1.0 V was not monotonic at slow_cold. At fast_hot the junction leakage of the legs (0.1 to
 0.4 uA, growing with the reverse voltage) left a leg residual of 0.39 against
 the 0.15 allowed, because the channel's off current alone saturates. And at
 fast_hot the limiter's DC current steps from 22 uA at 1.260 V to 4.35 mA at
