@@ -65,3 +65,12 @@ crossings: deps layout logic
 
 clean:
 	rm -rf build
+
+# Verilog-A model, compiled for ngspice before the model benches run
+.PHONY: model
+model: build/model/ikaria.osdi
+signoff: model
+
+build/model/ikaria.osdi: model/ikaria.va
+	mkdir -p build/model
+	openvaf $< -o $@

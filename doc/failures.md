@@ -311,3 +311,19 @@ flow's own finish metric.
 
 Icarus 13 rejects expected(tm)[i] with a syntax error, so the logic bench
 copies the reference value into a variable before comparing it bit by bit.
+
+## Model fit at slow_cold and fast_hot
+
+The first fit of the model passed at typical and failed at both other
+corners (bench model, signoff sim at slow_cold and fast_hot). The limiter's
+rail current falls over a few millivolts where the start-up hold lets go (a
+bump of 0.9 uA near 0.98 V at typical, a fall of 60 nA at 1.00 V at
+slow_cold), so a sweep from 1.0 V was not monotonic at slow_cold. At fast_hot the junction leakage of the legs (0.1 to
+0.4 uA, growing with the reverse voltage) left a leg residual of 0.39 against
+the 0.15 allowed, because the channel's off current alone saturates. And at
+fast_hot the limiter's DC current steps from 22 uA at 1.260 V to 4.35 mA at
+1.261 V, where a fit in current found a wrong minimum 13 to 21 mV off. The
+limiter sweep now starts at 1.05 V, each leg has a leakage conductance, and
+past its onset the clamp law is fitted in rail voltage. All three corners
+then fit within 0.8 mV of the limiter's rail. At fast_hot lim_is stops at its
+bound of 0.1 A, because the step leaves nothing of the linear part to fit.
