@@ -69,7 +69,8 @@ the worst value.
 | power_step_down_clamp (own) | at most 1.32 V | 1.271 V (1.270 V at slow_cold in the CI run, as above) | rf_power_step, tt, -6 dBm | extracted core |
 | device_stress (own) | at most 1.5 V | **2.15 V, unmet**, out of reach after three recorded attempts (doc/attempts/device_stress.md; pending) | rf, slow_cold, +10 dBm | extracted core |
 | sensitivity (stretch) | at most 50 mV | not measured: every -10 dBm run failed its settled check (rail still rising) | rf, -10 dBm | extracted core |
-| regulation_model, model_agreement | at most 50 mV, 40 mV | not built | | |
+| regulation_model | at most 50 mV | 0.608 mV (tt 0.312, slow_cold 0.288) | model, fast_hot (`signoff sim`) | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
+| model_agreement | at most 40 mV | 2.99 mV (tt 0.729, fast_hot 1.45) | model_agreement, slow_cold, -6 dBm (`signoff sim`) | model against the extracted core |
 | logic_bench | 0 mismatches | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
 | flow_violations | 0 | 0 | flow (`signoff sim`, tt) | stock flow |

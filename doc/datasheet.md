@@ -109,6 +109,8 @@ figure in the whole signoff run and CI runs listed in the README.
 | VRECT peak on arrival | carrier to +10 dBm on an empty store | at most 1.32 V | 1.311 V | extracted | rf_step, fast_hot |
 | reset release from an empty store | -6 dBm, 1 us rise | at most 100 us | 8.93 us | extracted | rf_start, slow_cold |
 | VREG through a carrier step | -6 to +10 dBm and back in 1 us | at most 50 mV | 10.4 mV | extracted | rf_power_step, slow_cold, up |
+| VREG error, model | 10 uA load, -6 to +10 dBm in 1 dB steps | at most 50 mV | 0.608 mV | model | model, fast_hot |
+| VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 2.99 mV | model and extracted | model_agreement, slow_cold, -6 dBm |
 | device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.15 V, not met | extracted | rf, slow_cold, +10 dBm |
 | device voltage | -6 dBm | | 1.68 to 1.86 V | extracted | rf, every corner, -6 dBm |
 
