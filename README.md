@@ -136,6 +136,7 @@ only begin once most rf runs are done, and each takes over 20 minutes.
 |---|---|
 | circuit/ | one block a file: bridge, limiter, ldo, por, amux, bias, and the top level ikaria.spice |
 | rtl/ | testmode.sv, the test-mode decode, and netlist.py, which synthesises it with Yosys into the kit's cells and writes the SPICE netlist that every deck simulates (build/logic/testmode.spice, `make logic`) |
+| model/ | ikaria.va, the Verilog-A model of the front end (legs by their I-V law, ports and store by their capacitance, the limiter by its clamp law, the LDO by its set point and dropout), fit.py, which fits its parameters to block runs with numpy and scipy, and bench.py, the command of the model benches; bench/model/ holds the block decks |
 | flow/ | the kit's stock OpenROAD flow on the decode (run.py, config.mk, testmode.sdc with a virtual clock and a 5% derate); the flow's `make lvs` fails as installed and is left out |
 | layout/ | bridge.py and limiter.py, which place the kit's PCells and draw the wiring of the two drawn blocks, and rules.py, our own check of the kit's LU.b and wide-metal spacing rules |
 | bench/ | plain ngspice decks, one for each bench; bench/fixture/ holds the antenna source and L-match, the settled start of the RF benches, and the tester's inputs, drivers and tag loads |

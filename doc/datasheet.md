@@ -18,6 +18,16 @@ The limiter's amplifier speeds up with the shunt current and on a positive
 error, and the LDO's compensation capacitor drives a cascode source of its
 amplifier, so VREG holds through carrier steps from -6 to +10 dBm in 1 us.
 
+A Verilog-A model (model/ikaria.va) stands for the whole front end in long
+sweeps. Each leg follows a diode-connected MOS law with its off current and
+junction leakage, the ports and the store are capacitances, the limiter is an
+exponential clamp law below its onset and linear above it, and the LDO is its
+set point limited by its dropout. Its parameters are fitted at each corner to
+block runs of the extracted bridge and limiter and the other blocks'
+schematics, and it runs in the same 50 ohm source and L-match as the
+transistors. At typical the fit gives 116 fF across the ports, a limiter
+onset of 1.2576 V and a set point of 1.0004 V.
+
 ## Pins
 
 | pin | direction | level | function |
