@@ -7,13 +7,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUTS := build/layout/bridge.gds build/layout/limiter.gds
 
-.PHONY: all deps demo test unit layout signoff crossings clean
+.PHONY: all deps demo test unit layout signoff crossings datasheet clean
 
 all: demo
 
 # Python packages the measurement scripts import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout matplotlib
 
 # whole circuit at typical, 0 dBm: VRECT, VREG and the reset state
 demo: deps
@@ -51,6 +51,25 @@ crossings: deps layout
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 		grep -v "^row " build/crossings/$$bench.log; \
 	done; exit $$status
+
+# datasheet curves at typical, outside CI: efficiency and rf over the power sweep,
+# the reset ramp and both loops at each corner, then the plots in doc/plots
+# DATASHEET_MODEL names a model sweep table to draw beside the rf runs.
+DATASHEET_DBM := -10,-8,-6,-4,-2,0,2,4,6,8,10
+DATASHEET_JOBS ?= 2
+DATASHEET_MODEL ?=
+datasheet: deps layout
+	@rm -rf build/datasheet; mkdir -p build/datasheet
+	@git describe --always --dirty > build/datasheet/tree.txt 2>/dev/null || echo "not a git checkout" > build/datasheet/tree.txt
+	@status=0; \
+	signoff sim signoff/ikaria.toml por ldo_loop limiter_loop --corner tt,slow_cold,fast_hot --samples 0 \
+		-j $(DATASHEET_JOBS) --out build/datasheet/blocks > build/datasheet/blocks.log 2>&1 || status=1; \
+	grep -v "^row " build/datasheet/blocks.log; \
+	signoff sim signoff/ikaria.toml efficiency rf --corner tt --samples 0 --at pin_dbm=$(DATASHEET_DBM) \
+		-j $(DATASHEET_JOBS) --out build/datasheet/power > build/datasheet/power.log 2>&1 || status=1; \
+	grep -v "^row " build/datasheet/power.log; \
+	$(PYTHON) doc/plots.py build/datasheet doc/plots $(if $(DATASHEET_MODEL),--model $(DATASHEET_MODEL)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
