@@ -50,7 +50,8 @@ def finish(figure, path, caption, notes=()):
     lines = [caption] + list(notes)
     text = "\n".join(textwrap.fill(line, 110) for line in lines)
     figure.text(0.01, 0.01, text, fontsize=6.5, va="bottom", ha="left")
-    figure.subplots_adjust(bottom=0.13 + 0.022 * text.count("\n"))
+    height = figure.get_size_inches()[1]
+    figure.subplots_adjust(bottom=(0.62 + 0.11 * (text.count("\n") + 1)) / height)
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
@@ -59,7 +60,6 @@ def finish(figure, path, caption, notes=()):
 def left_out(sweep, unit="dBm"):
     notes = []
     for value, reason in sweep.failed.items():
-        reason = reason.split(" (", 1)[-1].rstrip(")")
         notes.append(f"Note: {value:+g} {unit} left out, its run failed: {reason}")
     return notes
 
@@ -140,9 +140,9 @@ def rails_plot(runs, provenance, out, model):
         print(f"  VREG within 50 mV of 1.0 V from: {told} (of the levels that ran)")
 
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(power, sweep["vrect_mean_v"], "o-", color="C0", label="VRECT, mean")
-    axes.plot(power, sweep["vrect_max_v"], "v:", color="C0", markersize=4, label="VRECT, peak")
-    axes.plot(power, sweep["vreg_mean_v"], "s-", color="C1", label="VREG, mean")
+    axes.plot(power, sweep["vrect_mean_v"], "o-", color="C0", label="VRECT mean, transistors")
+    axes.plot(power, sweep["vrect_max_v"], "v:", color="C0", markersize=4, label="VRECT peak, transistors")
+    axes.plot(power, sweep["vreg_mean_v"], "s-", color="C1", label="VREG mean, transistors")
     axes.axhspan(0.95, 1.05, color="C1", alpha=0.08, label="VREG 1.0 V +-5 %")
 
     # model curve, drawn only from a model sweep's table given with --model
@@ -156,7 +156,8 @@ def rails_plot(runs, provenance, out, model):
     axes.set_ylabel("voltage (V)")
     axes.set_xlim(-10.5, 10.5)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower right")
+    axes.set_ylim(0.9, 1.3)
+    axes.legend(fontsize=8, loc="center right")
     axes.set_title("VRECT and VREG against available power, tt, 10 uA load")
     finish(figure, out / "rails.png", provenance.caption([folder], EXTRACTED), notes)
 

@@ -30,9 +30,10 @@ class Run:
         return all(name in self.figures for name in names)
 
     def reason(self, names):
+        """What the post script said, or which figures it left out."""
+        said = "; ".join(NOTE_LINE.sub("", note) for note in self.notes)
         missing = [name for name in names if name not in self.figures]
-        said = "; ".join(self.notes) or "no message"
-        return f"{', '.join(missing)} not printed ({said})"
+        return said or f"{', '.join(missing)} not printed"
 
 
 def read_run(folder):
