@@ -278,3 +278,21 @@ At slow_cold the rail comes back from its dip after the step to -6 dBm with
 a time constant of about 1 us, and at the end of a 6.5 us run it still rose
 by 2 mV/us (0.44 uA of store current). VREG (8.6 mV) and the peak rail
 (1.270 V) were well inside their rows. The run is now 8 us long.
+
+## Datasheet levels outside the settled starts
+
+In the `make datasheet` run of 2026-12-25 at typical (build/datasheet/power),
+the rf runs at -10, -8 and -4 dBm and the efficiency runs at -10 and -8 dBm
+failed their settled check. The rf start table has rows for -10 dBm, -6 dBm
+and the levels above -3 dBm, so -8 and -4 dBm start from the -6 dBm row (50 uA
+at 1.257 V). The rail then still moved by +2.84 uA (-8 dBm) and -0.395 uA
+(-4 dBm) of store current against the 0.2 uA allowed, and -10 dBm drifted by
++0.288 uA as in the whole run. The efficiency deck has a single start, the
+-6 dBm rail of 1.11 V at 57.5 uA, and below -6 dBm its rail was still falling
+(-1.13 uA against 41.2 uA of load at -8 dBm, -2.85 uA against 30.8 uA at
+-10 dBm). Those levels are left out of the datasheet plots with a note. The
+efficiency curve then starts at -6 dBm with its highest value (24.6%), so
+neither its peak nor the power at which it first reaches 15% can be placed
+within the levels that ran. Not fixed: each level needs its own start, either
+as rows of the start tables or by setting the start parameters with --at,
+which signoff writes after the deck's own lines (not tried).
