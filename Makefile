@@ -69,7 +69,7 @@ crossings: deps layout logic
 DATASHEET_DBM := -10,-8,-6,-4,-2,0,2,4,6,8,10
 DATASHEET_JOBS ?= 2
 DATASHEET_MODEL ?=
-datasheet: deps layout
+datasheet: deps layout logic
 	@rm -rf build/datasheet; mkdir -p build/datasheet
 	@git describe --always --dirty > build/datasheet/tree.txt 2>/dev/null || echo "not a git checkout" > build/datasheet/tree.txt
 	@status=0; \

@@ -111,7 +111,9 @@ from PyPI first.
 `.ci/run` calls `make test`, which first writes the drawn blocks' GDS to
 build/layout (`make layout`, KLayout with the kit's PCells; the GDS is never
 committed). `make crossings` runs each block's shortest bench at the
-crossings of the ranges, outside CI (doc/crossings.md).
+crossings of the ranges, outside CI (doc/crossings.md). `make datasheet` runs the datasheet's
+sweeps outside CI and draws the plots in doc/plots (doc/datasheet.md); one
+run took 74 minutes on two cores.
 
 Wall time of single runs inside the whole run of 2026-12-25 (ngspice, one
 thread a run, 8 cores with up to ten runs at once, so about a fifth slower
