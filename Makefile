@@ -64,7 +64,8 @@ crossings: deps layout logic
 	done; exit $$status
 
 # datasheet curves at typical, outside CI: efficiency and rf over the power sweep,
-# the reset ramp and both loops at each corner, then the plots in doc/plots
+# the reset ramp and both loops at each corner, then the plots in doc/plots, the
+# drawn blocks among them
 # DATASHEET_MODEL names a model sweep table to draw beside the rf runs.
 DATASHEET_DBM := -10,-8,-6,-4,-2,0,2,4,6,8,10
 DATASHEET_JOBS ?= 2
@@ -80,6 +81,7 @@ datasheet: deps layout logic
 		-j $(DATASHEET_JOBS) --out build/datasheet/power > build/datasheet/power.log 2>&1 || status=1; \
 	grep -v "^row " build/datasheet/power.log; \
 	$(PYTHON) doc/plots.py build/datasheet doc/plots $(if $(DATASHEET_MODEL),--model $(DATASHEET_MODEL)) || status=1; \
+	$(PYTHON) doc/layout_plots.py build/layout doc/plots || status=1; \
 	exit $$status
 
 clean:

@@ -132,3 +132,26 @@ rating of the kit's lv devices (doc/attempts/device_stress.md).
 The reset rows hold in 29 of 30 mismatch samples. Sample 21 of the typical
 mismatch run stops with a timestep too small at the reset's release, and its
 figures are missing.
+
+## Typical curves
+
+The plots are drawn by doc/plots.py and doc/layout_plots.py from the runs of
+`make datasheet` (build/datasheet), on the tree named in each caption. The
+bridge and limiter are extracted in every plot of a simulation.
+
+| plot | shows | run |
+|---|---|---|
+| plots/efficiency.png | efficiency against available power, LDO off, 20 kohm | efficiency, tt, -6 to +10 dBm |
+| plots/rails.png | VRECT and VREG against available power, 10 uA load | rf, tt, -6 to +10 dBm |
+| plots/reset.png | VREG and rst_n on the tester's pad ramp | por, tt |
+| plots/loops.png | loop gain and phase of the LDO and the limiter | ldo_loop and limiter_loop, tt |
+| plots/layout_bridge.png, plots/layout_limiter.png | the drawn bridge (310.7 x 457.1 um, mostly the 200 pF store) and limiter (141.4 x 67.4 um) | build/layout from layout/bridge.py and layout/limiter.py |
+
+Efficiency is 24.6% at -6 dBm and falls above it, where the limiter shunts
+what the 20 kohm load does not take (19.9% at -4 dBm, 7.9% at 0 dBm). The
+levels of -10, -8 and -4 dBm are missing from the rail plot, and -10 and
+-8 dBm from the efficiency plot, because their runs failed the settled check:
+the RF benches start near the operating point only at -6 dBm and from 0 dBm
+up, so the peak of the efficiency curve and the power at which it first
+reaches 15% are not placed. The model's curve is not drawn on the rail plot
+yet.
