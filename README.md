@@ -85,6 +85,12 @@ into 5 kohm from a 2.0 V drive (row rectified, at least 0.78 V), and the
 limiter sinks 1 mA at 1.255 to 1.258 V (row clamp_1ma). The drawn bridge is
 310.7 x 457.1 um and loads each port with 50 fF of wiring; the drawn limiter
 covers 9,533 um2.
+`signoff run --release` on both (2026-12-25, this tree) ended SIGNOFF PASS:
+the bridge with DRC, LVS, extraction, its rows and its layout fault caught,
+the limiter with DRC, LVS, extraction and its rows. It was not run on
+signoff/ikaria.toml, whose pending list (device stress, the reset mismatch
+sample, the datasheet's gaps and the open items) still stands, so no release
+of the whole circuit can be cut yet.
 
 Other figures of the same run: device stress at -6 dBm is 1.68 to 1.86 V, so
 +10 dBm stays higher than -6 dBm (port shunts with a drive of their own
