@@ -54,9 +54,9 @@ the worst value.
 | ldo_phase_margin | at least 45 deg | 78.1 deg | ldo_loop, fast_hot, no extra load | schematic |
 | reset_rise | 0.85 to 0.95 V | 0.901 to 0.902 V | por, all three corners | schematic |
 | reset_hysteresis | at least 40 mV | 64.1 mV | por, fast_hot | schematic |
-| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.907 V in 29 samples; sample 21 stopped (pending) | por, tt, 30 samples | schematic |
-| reset_hysteresis_mismatch | at least 40 mV | 62.9 mV in 29 samples; sample 21 stopped (pending) | por, tt, 30 samples | schematic |
-| startup | at most 100 us | 3.63 us | startup, slow_cold | schematic |
+| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.907 V in 28 samples; samples 10 and 21 stopped in the CI run (pending) | por, tt, 30 samples | schematic |
+| reset_hysteresis_mismatch | at least 40 mV | 62.9 mV in 28 samples; samples 10 and 21 stopped in the CI run (pending) | por, tt, 30 samples | schematic |
+| startup | at most 100 us | 4.09 us (CI run of 2026-12-25 with the synthesised test-mode netlist; 3.63 us with the hand netlist) | startup, slow_cold | schematic |
 | quiescent | at most 8 uA | 3.97 uA | iq, tt | schematic |
 | readback | at most 20 mV | 1.49 mV | readback, tt, leg 4 | schematic |
 | carrier_step (own) | at most 1.32 V | 1.311 V | rf_step, fast_hot | extracted core |
@@ -69,8 +69,8 @@ the worst value.
 | power_step_down_clamp (own) | at most 1.32 V | 1.271 V (1.270 V at slow_cold in the CI run, as above) | rf_power_step, tt, -6 dBm | extracted core |
 | device_stress (own) | at most 1.5 V | **2.15 V, unmet**, out of reach after three recorded attempts (doc/attempts/device_stress.md; pending) | rf, slow_cold, +10 dBm | extracted core |
 | sensitivity (stretch) | at most 50 mV | not measured: every -10 dBm run failed its settled check (rail still rising) | rf, -10 dBm | extracted core |
-| regulation_model | at most 50 mV | 0.608 mV (tt 0.312, slow_cold 0.288) | model, fast_hot (`signoff sim`) | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
-| model_agreement | at most 40 mV | 2.99 mV (tt 0.729, fast_hot 1.45) | model_agreement, slow_cold, -6 dBm (`signoff sim`) | model against the extracted core |
+| regulation_model | at most 50 mV | 0.608 mV (tt 0.312, slow_cold 0.288; 0.608 again in the CI run) | model, fast_hot (`signoff sim`) | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
+| model_agreement | at most 40 mV | 2.99 mV (tt 0.729, fast_hot 1.45; 2.985 in the CI run) | model_agreement, slow_cold, -6 dBm (`signoff sim`) | model against the extracted core |
 | logic_bench | 0 mismatches | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
 | flow_violations | 0 | 0 | flow (`signoff sim`, tt) | stock flow |
@@ -133,6 +133,16 @@ than alone):
 | rf_start | 16 us | over 22 min |
 | efficiency | 4 us | 8.7 min |
 | por, startup, iq, readback, loops | DC force or .ac | seconds to half a minute |
+
+The last clean-clone CI run (2026-12-25, empty HOME, on the tree before the
+rf_start bench was given 60 minutes) failed: unit tests 207 passed,
+signoff/bridge.toml SIGNOFF PASS, and signoff/ikaria.toml SIGNOFF FAIL after
+60 minutes of its spec check, because both rf_start runs (16 us of carrier)
+had not finished after the tool's default 30 minutes, with the model benches
+and two release runs of the drawn blocks sharing the cores. Every other row
+passed or failed as listed in signoff/pending, and all three faults were
+caught. The rf_start bench now allows 60 minutes; no CI run has been made
+since.
 
 The whole `signoff run signoff/ikaria.toml` took 53 minutes of wall
 time on 8 cores, longer than the 30 minutes that CI aims at: the rf_start runs
