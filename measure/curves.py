@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import minimize_scalar
 
 from measure.data import MeasureError, read_columns
-from measure.loop import loop_gain
+from measure.loop import loop_gain, magnitude_and_phase
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NOTE_LINE = re.compile(r"^measure\.\w+: ")
@@ -207,18 +207,12 @@ def corner_table(runs, names):
 
 
 def bode(path):
-    """(frequency, |T| in dB, phase of T in degrees) from a loop bench's loop.dat.
-
-    The phase is unwrapped from its value at the lowest frequency, which is
-    taken within 180 deg of zero.
-    """
+    """(frequency, |T| in dB, phase of T in degrees) from a loop bench's loop.dat,
+    with the input checks of the phase-margin measure."""
     freq, returned_re, returned_im, sense_re, sense_im = read_columns(path, 4)
     gain = loop_gain(returned_re + 1j * returned_im, sense_re + 1j * sense_im)
-    if np.any(np.abs(gain) == 0):
-        raise MeasureError(f"{path}: loop gain is zero at some frequency")
-    if freq.size < 2 or np.any(np.diff(freq) <= 0):
-        raise MeasureError(f"{path}: frequencies must rise")
-    return freq, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))
+    freq, magnitude, phase = magnitude_and_phase(freq, gain)
+    return freq, 20 * np.log10(magnitude), phase
 
 
 def read_table(path, names):

@@ -16,7 +16,7 @@ def loop_gain(returned, sense):
     return -returned / sense
 
 
-def _magnitude_and_phase(freq, gain):
+def magnitude_and_phase(freq, gain):
     """Return |T| and its unwrapped phase in degrees, after the input checks."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -61,7 +61,7 @@ def phase_margin(freq, gain):
     back above one is judged at its worst crossing. The margin is 180 deg plus
     the unwrapped phase, which starts within 90 deg of zero.
     """
-    freq, magnitude, phase = _magnitude_and_phase(freq, gain)
+    freq, magnitude, phase = magnitude_and_phase(freq, gain)
     if np.all(magnitude >= 1):
         raise MeasureError("loop gain never falls below one")
     log_f = np.log10(freq)
@@ -77,7 +77,7 @@ def gain_margin(freq, gain):
     or another odd multiple of 180 deg. None means the phase never gets there
     within the sweep.
     """
-    freq, magnitude, phase = _magnitude_and_phase(freq, gain)
+    freq, magnitude, phase = magnitude_and_phase(freq, gain)
     log_f = np.log10(freq)
 
     def odd_multiples(low, high):
