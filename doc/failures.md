@@ -345,3 +345,12 @@ neither its peak nor the power at which it first reaches 15% can be placed
 within the levels that ran. Not fixed: each level needs its own start, either
 as rows of the start tables or by setting the start parameters with --at,
 which signoff writes after the deck's own lines (not tried).
+
+## rf_start cut off by the run time-out
+
+In the first clean-clone CI run after the model benches were added, both
+rf_start runs (16 us of carrier) were stopped by signoff's default limit of
+30 minutes a run. They began about 32 minutes into the spec check, while
+model_agreement ran three ngspice processes of its own and two release runs
+of the drawn blocks shared the cores. Alone on the machine each took about
+24 minutes and met its rows. The bench now allows 60 minutes a run.
