@@ -354,3 +354,16 @@ rf_start runs (16 us of carrier) were stopped by signoff's default limit of
 model_agreement ran three ngspice processes of its own and two release runs
 of the drawn blocks shared the cores. Alone on the machine each took about
 24 minutes and met its rows. The bench now allows 60 minutes a run.
+
+## Settled start with the reset asserted
+
+In rf_power_step at slow_cold from -6 dBm (signoff run of 2026-12-25), rst_n
+began at 0 V and was released only after about 1 us. An operating point of
+that deck showed why: the POR comparator sat at its balance point, with sense
+at vref (0.6005 V), release at 0.645 V and hold at 0.713 V, so both tap
+switches were half on. The comparator's feedback through the tap select makes
+that point a DC solution, though never a stable one. The start fixture now
+sets release at the rail and hold at vss for the operating point alone
+(.ic, free from the first step), since a settled tag has its reset released.
+The same run then kept rst_n at or above 0.992 V (rf_power_step, slow_cold,
+to_dbm = 10, signoff sim on 2026-12-25) with power_step_up at 9.67 mV.
