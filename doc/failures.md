@@ -363,7 +363,11 @@ that deck showed why: the POR comparator sat at its balance point, with sense
 at vref (0.6005 V), release at 0.645 V and hold at 0.713 V, so both tap
 switches were half on. The comparator's feedback through the tap select makes
 that point a DC solution, though never a stable one. The start fixture now
-sets release at the rail and hold at vss for the operating point alone
-(.ic, free from the first step), since a settled tag has its reset released.
+sets the reset's state for the operating point alone (.ic on release and
+hold, free from the first step): released, as in a settled tag, unless the
+start rail is below 0.85 V, where VREG in dropout is under the reset's falling
+threshold (the -10 dBm start at slow_cold, which then stayed asserted and
+settled with -0.053 uA of store current, rf at slow_cold, -10 dBm, with the
+start of 14 uA at 0.753 V given by --at).
 The same run then kept rst_n at or above 0.992 V (rf_power_step, slow_cold,
 to_dbm = 10, signoff sim on 2026-12-25) with power_step_up at 9.67 mV.
