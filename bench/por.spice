@@ -1,8 +1,7 @@
 ikaria por: force pad ramped 1.3 V to 0.8 V and back at 1 V/ms, mux reading VREG
-* backward Euler (gear of order 1) and a current tolerance of 100 pA: without
-* them the DC-force runs stopped at slow_cold with a timestep too small on the
-* idle bridge (doc/failures.md). The pad moves at most 0.13 V/us, slow against
-* the 100 ns step, and 100 pA is a thousandth of the smallest bias current.
+* backward Euler (gear of order 1) and a current tolerance of 100 pA: the pad
+* moves at most 0.13 V/us, slow against the 100 ns step, and 100 pA is a
+* thousandth of the smallest bias current.
 .option maxord=1 abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice

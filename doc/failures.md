@@ -106,10 +106,62 @@ the reset's release (rst_n rising, 24.25 us).
 3. In sample 9 alone, a keeper, a 1 Mohm idle channel, M1 or M2 removed, or
    reltol = 1e-4 each let the run finish, so no single element is to blame.
 
-Every stop falls on the reset's release, on the node between a Darlington
-pair whose drain-source voltage sits within a millivolt of zero. Our best
-reading is a Newton iteration that cannot settle that node while the release
-edge moves the rail, and it stays open in signoff/pending (por-convergence).
+Every stop falls on the reset's switching, but the node that ngspice names is
+not the cause. With `set ngdebug` the stop in typical sample 10 of por (signoff
+sim por --corner tt --samples 30, 519.25 us, the reset asserting on the down
+ramp) reports every node as NaN, and ngspice names the first node in its list.
+That is the first node of the first bridge device: rfb in the extracted bridge
+(X1 rfb vrect vrect vrect), xa in the schematic bridge (xm1a vss xa rfa). It
+also becomes rfb with M1 removed and rfa with M1's drain and source swapped,
+which accounts for each move recorded above.
+
+The NaN was traced in a scratch copy of that run under gdb, with the
+invalid-operation trap of the FPU enabled. The first invalid operation of the
+whole run is a logarithm of -11.7 inside psp103.osdi, for the tap switch
+xmselfp, on the first try of the 100 ns step after 519.25 us. The Newton
+iterates of that try, read from the solution vector at each PSP evaluation,
+show how it got there:
+
+| Iteration | Worst node | Value |
+|-----------|------------|-------|
+| 1 | hold | 0.49 V (from 0.15 V) |
+| 2 | rst_n | -4.56 V (from 0.84 V) |
+| 5 | hold | -17.5 V |
+| 7 | weak1 | -28.4 V |
+
+rst_n is the first to leave the rails. It is the output of the reset
+inverter, and the bench left it with nothing but its 5 fF wire load. When hold
+swings, the inverter's NMOS turns on with microamperes while the node sees only
+the triode conductance of the PMOS at zero drain-source voltage and 5 fF over
+100 ns, so one Newton step moves it by volts. PSP has no voltage limiting, so
+the junctions of the inverter then run far forward and the iterates spread
+over the whole circuit until a logarithm gets a negative argument. ngspice
+then divides the step by 8 and retries, but the retry starts from the NaN
+solution (the node voltages handed to the PSP evaluation at 519.2625 us were
+all NaN), so every smaller step fails the same way down to 1e-19 s. One
+runaway iterate is therefore enough to end a run, and any small change in the
+trajectory (a keeper, a parked port, reltol, a removed device, the synthesised
+test-mode netlist, a step limit of 90 ns instead of 100 ns) lets one sample
+through and stops another.
+
+Two changes that only touched the symptom were tried over the 30 typical
+samples with the step limit at 90 ns instead of 100 ns, a perturbation that
+stops sample 24 of the unchanged circuit (scratch copies of the signoff run
+folders):
+
+- A wire load of 2 fF on hold, which had no estimate, let samples 10 and 21
+  finish but stopped sample 18. It only moved the
+  failure.
+- The tester's input channel (100 Mohm and 10 pF) on rst_n let all 30 finish,
+  but charging 10 pF from VREG's 100 pF pulled VREG down by 30 mV during the
+  edge, where the bench reads it. The rise read 0.882 V instead of 0.905 V and
+  the hysteresis 42 mV instead of 65 mV in sample 1, so it was not kept.
+
+The fix is in the reset's output stage. Its inverter now has long devices
+(0.3/4 um and 0.6/4 um) and drives a 216 fF MIM capacitor on rst_n, so the
+edge takes about 100 ns instead of a few nanoseconds and spreads over more
+than one step. Nothing needs a faster reset edge, and the edge draws 0.2 pC
+from VREG, a 2 mV dip of its 100 pF against the 30 mV of the tester's channel.
 
 ## Rail and VREG overshoot when the shunt starts from an idle gate
 
