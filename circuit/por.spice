@@ -76,7 +76,7 @@ xmholdn hold release vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p p
 xmholdp hold release vrect vrect sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output inverter on vreg
-* Long devices and 0.2 pF give the reset an edge of about 100 ns. With short
+* Long devices and 0.2 pF give the reset edges of 50 to 100 ns. With short
 * devices and only its wire load, a Newton step at the edge put rst_n volts
 * outside the rails and the run died on a NaN (doc/failures.md).
 xmoutn rst_n hold vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -159,8 +159,9 @@ folders):
 
 The fix is in the reset's output stage. Its inverter now has long devices
 (0.3/4 um and 0.6/4 um) and drives a 216 fF MIM capacitor on rst_n, so the
-edge takes about 100 ns instead of a few nanoseconds and spreads over more
-than one step. Nothing needs a faster reset edge, and the edge draws 0.2 pC
+edges take 53 ns (fall) and 105 ns (rise) instead of 8 ns and 5 ns (por at
+tt), and Newton no longer has to cross a whole edge of a 5 fF node in one
+100 ns step. Nothing needs a faster reset edge, and the edge draws 0.2 pC
 from VREG, a 2 mV dip of its 100 pF against the 30 mV of the tester's channel.
 
 ## Rail and VREG overshoot when the shunt starts from an idle gate
