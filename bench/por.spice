@@ -1,7 +1,8 @@
 ikaria por: force pad ramped 1.3 V to 0.8 V and back at 1 V/ms, mux reading VREG
-* backward Euler (gear of order 1) and a current tolerance of 100 pA: the pad
-* moves at most 0.13 V/us, slow against the 100 ns step, and 100 pA is a
-* thousandth of the smallest bias current.
+* backward Euler (gear of order 1) and a current tolerance of 100 pA, kept from
+* the search for the stops at the reset's edge (doc/failures.md): the pad moves
+* at most 0.13 V/us, slow against the 100 ns step, and 100 pA is a thousandth
+* of the smallest bias current.
 .option maxord=1 abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice

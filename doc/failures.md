@@ -77,9 +77,9 @@ half as wide (NMOS 0.5 um, PMOS 1 um).
 The por and readback runs at slow_cold (signoff runs por/slow_cold,
 readback/slow_cold_leg_4, and some por mismatch samples) stopped during the
 pad ramp or at the reset's switching, with "timestep too small" on the
-Darlington node xa, at a step of 1e-19 s. The cause was not found. With M1
-removed the complaint moved to rfb, with M2 removed it stayed, and with the
-drain and source of M1 and M2 swapped it moved to rfa. 2 Mohm keepers on xa
+Darlington node xa, at a step of 1e-19 s. The cause was not found at first.
+With M1 removed the complaint moved to rfb, with M2 removed it stayed, and
+with the drain and source of M1 and M2 swapped it moved to rfa. 2 Mohm keepers on xa
 and xb, gmin, rshunt of 1e12, itl4, trapezoidal integration and a looser
 voltage tolerance did not help, and the keepers were taken out again. rshunt
 of 1e9 let one failing sample pass, but it puts 1 nS on every node, which is
@@ -119,8 +119,8 @@ The NaN was traced in a scratch copy of that run under gdb, with the
 invalid-operation trap of the FPU enabled. The first invalid operation of the
 whole run is a logarithm of -11.7 inside psp103.osdi, for the tap switch
 xmselfp, on the first try of the 100 ns step after 519.25 us. The Newton
-iterates of that try, read from the solution vector at each PSP evaluation,
-show how it got there:
+iterates of that try, read from the solution vector at each PSP evaluation in
+a second run paused at 519.25 us, show how it got there:
 
 | Iteration | Worst node | Value |
 |-----------|------------|-------|
@@ -133,11 +133,11 @@ rst_n is the first to leave the rails. It is the output of the reset
 inverter, and the bench left it with nothing but its 5 fF wire load. When hold
 swings, the inverter's NMOS turns on with microamperes while the node sees only
 the triode conductance of the PMOS at zero drain-source voltage and 5 fF over
-100 ns, so one Newton step moves it by volts. PSP has no voltage limiting, so
-the junctions of the inverter then run far forward and the iterates spread
-over the whole circuit until a logarithm gets a negative argument. ngspice
-then divides the step by 8 and retries, but the retry starts from the NaN
-solution (the node voltages handed to the PSP evaluation at 519.2625 us were
+100 ns, so one Newton step moves it by volts. The PSP model limits no
+voltage between iterations, so the junctions of the inverter then run far
+forward and the iterates spread over the whole circuit until a logarithm gets
+a negative argument. ngspice then divides the step by 8 and retries, but the
+retry starts from the NaN solution (the node voltages handed to the PSP evaluation at 519.2625 us were
 all NaN), so every smaller step fails the same way down to 1e-19 s. One
 runaway iterate is therefore enough to end a run, and any small change in the
 trajectory (a keeper, a parked port, reltol, a removed device, the synthesised
@@ -150,8 +150,7 @@ stops sample 24 of the unchanged circuit (scratch copies of the signoff run
 folders):
 
 - A wire load of 2 fF on hold, which had no estimate, let samples 10 and 21
-  finish but stopped sample 18. It only moved the
-  failure.
+  finish but stopped sample 18. It only moved the failure.
 - The tester's input channel (100 Mohm and 10 pF) on rst_n let all 30 finish,
   but charging 10 pF from VREG's 100 pF pulled VREG down by 30 mV during the
   edge, where the bench reads it. The rise read 0.882 V instead of 0.905 V and
@@ -163,6 +162,20 @@ edges take 53 ns (fall) and 105 ns (rise) instead of 8 ns and 5 ns (por at
 tt), and Newton no longer has to cross a whole edge of a 5 fF node in one
 100 ns step. Nothing needs a faster reset edge, and the edge draws 0.2 pC
 from VREG, a 2 mV dip of its 100 pF against the 30 mV of the tester's channel.
+
+With it, every run of por finished:
+
+| Run | Samples | Rise (V) | Hysteresis (mV) |
+|-----|---------|----------|-----------------|
+| signoff sim por --corner tt --samples 30 | 30 of 30 | 0.895 to 0.907 | 62.5 to 65.5 |
+| signoff sim por --corner slow_cold --samples 30 | 30 of 30 | 0.896 to 0.908 | 64.5 to 67.5 |
+| nominal tt, slow_cold, fast_hot | 3 of 3 | 0.901, 0.901, 0.900 | 63.9, 66.0, 63.4 |
+
+Note that the hazard itself stays in the simulator. A PSP iterate that leaves
+the rails far enough to produce a NaN ends the run, whatever the step, so a
+fast edge on a node of a few femtofarads can stop another bench the same way.
+The node that ngspice names in such a stop says nothing, and `set ngdebug`
+shows whether it is a NaN.
 
 ## Rail and VREG overshoot when the shunt starts from an idle gate
 
