@@ -171,6 +171,10 @@ With it, every run of por finished:
 | signoff sim por --corner slow_cold --samples 30 | 30 of 30 | 0.896 to 0.908 | 64.5 to 67.5 |
 | nominal tt, slow_cold, fast_hot | 3 of 3 | 0.901, 0.901, 0.900 | 63.9, 66.0, 63.4 |
 
+The 30 typical samples with the step limit at 90 ns, the perturbation that
+stopped sample 24 of the old output stage, also finished, all 30 (scratch
+copies of the tt run folders).
+
 Note that the hazard itself stays in the simulator. A PSP iterate that leaves
 the rails far enough to produce a NaN ends the run, whatever the step, so a
 fast edge on a node of a few femtofarads can stop another bench the same way.
