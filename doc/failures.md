@@ -172,8 +172,8 @@ With it, every run of por finished:
 | nominal tt, slow_cold, fast_hot | 3 of 3 | 0.901, 0.901, 0.900 | 63.9, 66.0, 63.4 |
 
 The 30 typical samples with the step limit at 90 ns, the perturbation that
-stopped sample 24 of the old output stage, also finished, all 30 (scratch
-copies of the tt run folders).
+stopped sample 24 of the old output stage, also all finished, and so did the
+30 with the limit at 110 ns (scratch copies of the tt run folders).
 
 Note that the hazard itself stays in the simulator. A PSP iterate that leaves
 the rails far enough to produce a NaN ends the run, whatever the step, so a
