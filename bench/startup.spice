@@ -1,8 +1,8 @@
 ikaria startup: pad ramped from 0 V to {vdd} in 10 us in DC-force mode, reset release
-* backward Euler (gear of order 1) and a current tolerance of 100 pA: without
-* them the DC-force runs stopped at slow_cold with a timestep too small on the
-* idle bridge (doc/failures.md). The pad moves at most 0.13 V/us, slow against
-* the 100 ns step, and 100 pA is a thousandth of the smallest bias current.
+* backward Euler (gear of order 1) and a current tolerance of 100 pA, kept from
+* the search for the stops at the reset's edge (doc/failures.md): the pad moves
+* at most 0.13 V/us, slow against the 100 ns step, and 100 pA is a thousandth
+* of the smallest bias current.
 .option maxord=1 abstol=100p
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
