@@ -1,6 +1,6 @@
 """Figures of the rf_step and rf_start benches: a carrier that ramps up on an
-empty store, the peak rail and device stress on its arrival, and whether the
-tag then starts."""
+empty store, the peak rail, VREG and device stress on its arrival, and whether
+the tag then starts."""
 
 from measure.data import MeasureError, emit, read_columns, run, run_dir
 from measure import settle, waveform
@@ -14,6 +14,7 @@ def figures(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
     return {
         "vrect_max_v": waveform.extreme(time, vrect, start)[1],
         "vrect_final_v": waveform.value_at(time, vrect, end),
+        "vreg_max_v": waveform.extreme(time, vreg, start)[1],
         "vreg_final_v": waveform.value_at(time, vreg, end),
         "reset_released": float(waveform.value_at(time, rst_n, end) > 0.5 * VREG_TARGET),
         "stress_v": device_stress(time, vrect, rfa, rfb, xa, xb, start),

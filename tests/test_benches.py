@@ -74,11 +74,11 @@ def test_rf_file_with_a_column_missing_fails(tmp_path):
     column_missing_fails(tmp_path, rf, "rf", rf_waves())
 
 
-def step_waves(vrect_peak=1.30, rst_end=1.0):
+def step_waves(vrect_peak=1.30, rst_end=1.0, vreg_early=0.95, vreg_late=1.0):
     time = np.linspace(0, 2e-6, 20001)
     carrier = np.sin(2 * np.pi * 915e6 * time)
     vrect = ramp(time, [(0, 0), (1e-6, vrect_peak), (1.5e-6, 1.26), (2e-6, 1.26)])
-    vreg = ramp(time, [(0, 0), (1e-6, 0.95), (2e-6, 1.0)])
+    vreg = ramp(time, [(0, 0), (1e-6, vreg_early), (1.5e-6, 0.99), (2e-6, vreg_late)])
     rst_n = ramp(time, [(0, 0), (1.9e-6, 0), (1.95e-6, rst_end), (2e-6, rst_end)])
     rfa = 0.5 * vrect + 0.7 * carrier
     rfb = 0.5 * vrect - 0.7 * carrier
@@ -92,6 +92,7 @@ def test_rf_step_known_answers():
     assert result["vrect_max_v"] == pytest.approx(1.30, abs=1e-3)
     assert result["vrect_final_v"] == pytest.approx(1.26, abs=1e-4)
     assert result["vreg_final_v"] == pytest.approx(1.0, abs=1e-4)
+    assert result["vreg_max_v"] == pytest.approx(1.0, abs=1e-4)
     assert result["reset_released"] == 1
     # M1 on rfa near the rail's peak: its source rfa at 0.65 + 0.7 V, its gate xa at -0.1 V
     assert result["stress_v"] == pytest.approx(0.65 + 0.7 + 0.1, abs=0.01)
@@ -106,8 +107,37 @@ def test_rf_step_peak_after_a_lower_ramp():
     assert rf_step.figures(*step_waves(vrect_peak=0.64))["vrect_max_v"] == pytest.approx(1.26, abs=1e-3)
 
 
+def test_rf_step_vreg_peak_early_or_late():
+    # an overshoot on arrival that VREG later falls back from, and the other order
+    assert rf_step.figures(*step_waves(vreg_early=1.18))["vreg_max_v"] == pytest.approx(1.18, abs=1e-3)
+    assert rf_step.figures(*step_waves(vreg_early=0.9, vreg_late=1.04))["vreg_max_v"] == pytest.approx(1.04, abs=1e-3)
+
+
+def test_rf_step_vreg_peak_is_not_the_rail():
+    result = rf_step.figures(*step_waves(vrect_peak=1.40, vreg_early=0.52))
+    assert result["vreg_max_v"] == pytest.approx(1.0, abs=1e-3)
+    assert result["vrect_max_v"] == pytest.approx(1.40, abs=1e-3)
+
+
 def test_rf_step_file_with_a_column_missing_fails(tmp_path):
     column_missing_fails(tmp_path, rf_step, "rf_step", step_waves())
+
+
+def test_rf_step_garbled_file_fails(tmp_path):
+    time, *columns = step_waves()
+    write(tmp_path / "rf_step.dat", time, *columns)
+    lines = (tmp_path / "rf_step.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "rf_step.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        rf_step.main(["rf_step", str(tmp_path / "rf_step.dat")])
+
+
+def test_rf_step_file_prints_the_vreg_peak(tmp_path, capsys):
+    time, *columns = step_waves(vreg_early=1.12)
+    write(tmp_path / "rf_step.dat", time, *columns)
+    rf_step.main(["rf_step", str(tmp_path / "rf_step.dat")])
+    assert figures(capsys.readouterr().out)["vreg_max_v"] == pytest.approx(1.12, abs=1e-3)
 
 
 def por_waves(rise=0.90, fall=0.84):
@@ -245,6 +275,8 @@ def test_rf_start_known_answers():
     assert result["release_us"] == pytest.approx(6.0, abs=0.01)
     assert result["vreg_error_mv"] == pytest.approx(30, abs=0.1)
     assert result["vrect_final_v"] == pytest.approx(1.25, abs=1e-4)
+    assert result["vrect_max_v"] == pytest.approx(1.25, abs=1e-4)
+    assert result["vreg_max_v"] == pytest.approx(0.97, abs=1e-4)
 
 
 def test_rf_start_release_is_the_last_rising_edge():

@@ -354,3 +354,29 @@ rf_start runs (16 us of carrier) were stopped by signoff's default limit of
 model_agreement ran three ngspice processes of its own and two release runs
 of the drawn blocks shared the cores. Alone on the machine each took about
 24 minutes and met its rows. The bench now allows 60 minutes a run.
+
+## VREG above 1.1 V on a +10 dBm arrival
+
+rf_step (+10 dBm ramped in 1 us on an empty store) now prints vreg_max_v:
+1.132 V at typical, 1.230 V at slow_cold (signoff sim, measure run again on
+the waveforms) and 1.055 V at fast_hot. With the pass device fully on VREG rises at 2 to 3 V/us. The
+5 pF compensation capacitor then pushes 10 to 15 uA into dref, which cuts off
+the pair's pull-down, the 10/4 um mirror takes 0.25 to 0.5 us to turn on once
+VREG passes 1.0 V, and at slow_cold the cascode bias is still starting. A lead
+capacitor on the divider, a smaller mirror and half the compensation brought
+the slow_cold peak to 0.92 to 1.10 V in scratch runs, but each either left it
+above 1.05 V or let VREG sag toward the reset threshold for a microsecond
+after the peak. Not fixed; the analysis and the attempts are in
+doc/attempts/carrier_step_vreg.md.
+
+## Rail overshoot on a -6 dBm start
+
+In rf_start the rail peaks at 1.314 V (typical) and 1.358 V (slow_cold). The
+shunt gate reaches the onset 0.3 to 0.45 V short of its working level with
+4 pF of Miller capacitance to move, and at the same time the LDO, leaving
+dropout, stops charging VREG abruptly and puts 20 to 25 uA more into the
+store. A stronger up boost and a weaker pull-down on the shunt gate gained at
+most 12 mV in a scratch start with a fitted current source for the bridge. An
+LDO with half the compensation, a quarter-width mirror and a lead capacitor
+gave 1.335 V at slow_cold in a full rf_start run but 1.326 V at typical. Not
+fixed; the analysis and the attempts are in doc/attempts/cold_start_clamp.md.
