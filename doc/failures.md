@@ -372,7 +372,7 @@ doc/attempts/carrier_step_vreg.md.
 ## Rail overshoot on a -6 dBm start
 
 In rf_start the rail peaks at 1.314 V (typical) and 1.358 V (slow_cold). The
-shunt gate reaches the onset 0.3 to 0.45 V short of its working level with
+shunt gate reaches the onset 0.2 to 0.3 V short of its working level with
 4 pF of Miller capacitance to move, and at the same time the LDO, leaving
 dropout, stops charging VREG abruptly and puts 20 to 25 uA more into the
 store. A stronger up boost and a weaker pull-down on the shunt gate gained at

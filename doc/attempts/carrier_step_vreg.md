@@ -11,22 +11,22 @@ row stays unmet at every corner.
 
 We saved the LDO's and bias's inner nodes in scratch copies of the rf_step
 runs. The bias runs from about 0.6 us. With VREG far below its target the
-pair pulls the pass gate down, so the pass device is fully on (its gate 0.34
-to 0.44 V below a rail of 1.16 to 1.18 V) and VREG rises at 2.2 V/us
+pair pulls the pass gate down, so the pass device is fully on (its gate at
+0.34 to 0.44 V with the rail at 1.16 to 1.18 V) and VREG rises at 2.2 V/us
 (typical) to 3 V/us (slow_cold). Three things then keep the pass on after VREG
 passes 1.0 V:
 
 - The 5 pF compensation capacitor pushes 10 to 15 uA into dref, far more than
-  the pair's 0.4 uA. dref climbs to 0.87 to 0.92 V (about 0.45 V when
-  balanced), the reference-side cascode is cut off, and nothing drives the
+  the pair's 0.4 uA. dref climbs to 0.87 to 0.92 V (about 0.55 V when
+  settled at typical), the reference-side cascode is cut off, and nothing drives the
   pass gate.
 - The feedback side of the pair takes the tail only when VREG passes 1.0 V.
-  The mirror (two 10/4 um PMOS, about 1 pF of gate) must then fall from the
+  The mirror (two 10/4 um PMOS, some 0.7 pF of gate) must then fall from the
   rail by some 0.4 V, which takes 0.25 us at typical and 0.5 us at slow_cold.
 - At slow_cold the cascode bias is still starting. Its branch carries some
-  20 nA into the gates of both 8/1 um cascodes, so vcas is 0.62 V at 1.2 us
-  and 0.78 V at 2 us, and the feedback-side cascode passes only a fraction of
-  the tail.
+  20 nA into the gates of both 8/1 um cascodes, so vcas is 0.67 V at 1.2 us
+  and 0.79 V at 2 us, still rising, and the feedback-side cascode has less
+  drive than when settled.
 
 The pass gate rises at 1.45 us (typical) and 1.7 us (slow_cold), when VREG is
 at 1.13 and 1.23 V. The LDO cannot sink current, so VREG then falls only

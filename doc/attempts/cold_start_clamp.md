@@ -19,11 +19,12 @@ rf_start run (first 8 us, extracted bridge and limiter). At typical:
 | 5.50 us | 1.238 V | 0.879 V | 0.949 V | 0.140 V | the LDO pass is nearly off with VREG below 0.9 V, and the rail speeds up to 0.24 V/us |
 | 6.25 us | 1.310 V | 0.921 V | 0.946 V | 0.371 V | the shunt catches the rail, which peaks at 1.314 V |
 
-Two things add up. First, the shunt gate reaches the onset about 0.3 V
-(typical) to 0.45 V (slow_cold) below the level at which the shunt takes the
-bridge's spare 40 to 50 uA. The 4 pF Miller capacitor holds the difference
-between the rail and the gate, so the OTA has to move about 1.2 to 1.8 pC
-through it, while the rail keeps rising. Second, the LDO ends VREG's charge
+Two things add up. First, the shunt gate reaches the onset at about 0.14 V,
+some 0.2 V (typical) to 0.3 V (slow_cold) below the level at which the shunt
+takes the bridge's spare 40 to 50 uA (0.35 and 0.45 V in the scratch start
+below). The 4 pF Miller capacitor holds the difference between the rail and
+the gate, so the OTA has to move about 0.8 to 1.3 pC through it while the rail
+keeps rising. Second, the LDO ends VREG's charge
 abruptly. In dropout VREG follows the rail at 0.15 to 0.2 V/us, which pushes
 about 1 uA through the LDO's 5 pF compensation capacitor into dref. That is
 more than the pair's 0.4 uA, so the pair's pull-down on the pass gate is cut
