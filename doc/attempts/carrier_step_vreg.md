@@ -48,5 +48,10 @@ carrier_step_vreg_3.md (half the compensation with both). None was built.
 A cascode bias that runs before the carrier has lifted VREG at slow_cold, and
 a start path whose slew is set by a current well above the pair's while VREG
 is low (a start-only tail, so no standing current), so that VREG rises at a
-few tenths of a volt a microsecond under the loop's control. Neither was
-tried.
+few tenths of a volt a microsecond under the loop's control. Only one step
+toward the first was run: a 0.2 pF capacitor from the rail to vcas brought
+vcas to 0.88 V by 1.2 us at slow_cold, but VREG then rose more slowly and was
+still rising through 1.02 V when the 3 us scratch run ended, with the mirror
+only then turning on, so its peak is not known. A capacitor on vcas also
+couples rail steps into VREG (doc/failures.md, VREG followed vcas on a rail
+ramp), which the power-step rows would have to show.
