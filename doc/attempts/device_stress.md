@@ -25,6 +25,12 @@ finding DR18). So 1.5 V is out of reach for this bridge at this rail; the
 best that any port-side limiting can do is to bring +10 dBm down to the
 -6 dBm figure, where the bridge carries about the same current.
 
+The own rows port_limiting_tt, port_limiting_slow_cold and
+port_limiting_fast_hot hold the stress at +10 dBm to the -6 dBm figure of
+each corner (1.764, 1.863 and 1.675 V, rf at -6 dBm, signoff sim of
+2026-12-25), which is the most that port-side limiting can give. They stay
+unmet with the same three attempts.
+
 The three attempts are recorded one a file: device_stress_1.md (port shunts
 on the shunt gate), device_stress_2.md (one shunt across the ports) and
 device_stress_3.md (a shunt from each port to vss with a drive of its own).
