@@ -1,4 +1,4 @@
-ikaria efficiency: -6 dBm carrier, LDO off (tm = 001), 20 kohm on the rail
+ikaria efficiency: carrier at {pin_dbm} dBm, LDO off (tm = 001), 20 kohm on the rail
 * open-circuit amplitude sqrt(8 R P) for the available power into 50 ohm
 .param available_dbm = {pin_dbm}
 .param source_amplitude = {sqrt(8 * 50 * 1m * pwr(10, available_dbm / 10))}
@@ -28,8 +28,14 @@ rload load 0 20k
 * start near the operating point
 * the settled rail on 20 kohm and its current, 20 kohm and about 2 uA of bias,
 * limiter and reset
-.param irect_start = 57.5u
-.param vrect_start = 1.11
+* Below -6 dBm each level has its own start, from short runs at typical
+* (signoff sim with irect_start and vrect_start set by --at, 2026-12-25) that
+* gave the store currents below against the load's current. The first tries
+* were the model's rails on 20 kohm (0.579 and 0.811 V).
+*   -10 dBm 30.5 uA at 0.580 V: +0.178 uA against 28.8 uA
+*   -8 dBm 42.5 uA at 0.811 V: +0.217 uA against 40.6 uA
+.param irect_start = {pin_dbm < -9 ? 30.5u : (pin_dbm < -7 ? 42.5u : 57.5u)}
+.param vrect_start = {pin_dbm < -9 ? 0.580 : (pin_dbm < -7 ? 0.811 : 1.11)}
 .include bench/fixture/start.spice
 
 .control
