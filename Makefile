@@ -63,24 +63,27 @@ crossings: deps layout logic
 		grep -v "^row " build/crossings/$$bench.log; \
 	done; exit $$status
 
-# datasheet curves at typical, outside CI: efficiency and rf over the power sweep,
-# the reset ramp and both loops at each corner, then the plots in doc/plots, the
-# drawn blocks among them
-# DATASHEET_MODEL names a model sweep table to draw beside the rf runs.
+# datasheet curves at typical, outside CI: the model over the power sweep,
+# efficiency and rf on transistors over the same sweep, the reset ramp and both
+# loops at each corner, then the plots in doc/plots, the drawn blocks among them
+# The model sweep's levels are DATASHEET_DBM, set in model/bench.py.
 DATASHEET_DBM := -10,-8,-6,-4,-2,0,2,4,6,8,10
 DATASHEET_JOBS ?= 2
-DATASHEET_MODEL ?=
-datasheet: deps layout logic
+DATASHEET_MODEL ?= build/datasheet/model/spec/model_sweep/tt/model_sweep.txt
+datasheet: deps layout logic model
 	@rm -rf build/datasheet; mkdir -p build/datasheet
 	@git describe --always --dirty > build/datasheet/tree.txt 2>/dev/null || echo "not a git checkout" > build/datasheet/tree.txt
 	@status=0; \
+	signoff sim signoff/ikaria.toml model_sweep --corner tt --samples 0 \
+		--out build/datasheet/model > build/datasheet/model.log 2>&1 || status=1; \
+	grep -v "^row " build/datasheet/model.log; \
 	signoff sim signoff/ikaria.toml por ldo_loop limiter_loop --corner tt,slow_cold,fast_hot --samples 0 \
 		-j $(DATASHEET_JOBS) --out build/datasheet/blocks > build/datasheet/blocks.log 2>&1 || status=1; \
 	grep -v "^row " build/datasheet/blocks.log; \
 	signoff sim signoff/ikaria.toml efficiency rf --corner tt --samples 0 --at pin_dbm=$(DATASHEET_DBM) \
 		-j $(DATASHEET_JOBS) --out build/datasheet/power > build/datasheet/power.log 2>&1 || status=1; \
 	grep -v "^row " build/datasheet/power.log; \
-	$(PYTHON) doc/plots.py build/datasheet doc/plots $(if $(DATASHEET_MODEL),--model $(DATASHEET_MODEL)) || status=1; \
+	$(PYTHON) doc/plots.py build/datasheet doc/plots --model $(DATASHEET_MODEL) || status=1; \
 	$(PYTHON) doc/layout_plots.py build/layout doc/plots || status=1; \
 	exit $$status
 

@@ -70,7 +70,7 @@ def spline_line(axes, x, y, **style):
         axes.plot(fine, CubicSpline(x, y)(fine), **style)
 
 
-def efficiency_plot(runs, provenance, out):
+def efficiency_plot(runs, provenance, out, model):
     folder = runs / "power" / "spec" / "efficiency"
     sweep = curves.sweep(curves.bench_runs(folder, "pin_dbm"), ["efficiency_pct", "vrect_mean_v"])
     power, efficiency = sweep.values, sweep["efficiency_pct"]
@@ -85,6 +85,15 @@ def efficiency_plot(runs, provenance, out):
     axes.plot(power, efficiency, "o", color="C0", label="run")
     spline_line(axes, power, efficiency, color="C0", linewidth=1, label="cubic spline")
     axes.axhline(15, color="grey", linestyle=":", linewidth=1, label="15 %")
+
+    if model is None:
+        notes.append("Note: model curve not drawn, since no model sweep was given (--model)")
+    else:
+        table = curves.read_table(model, ["pin_dbm", "efficiency_pct"])
+        order = np.argsort(table["pin_dbm"])
+        axes.plot(table["pin_dbm"][order], table["efficiency_pct"][order], "--", color="C7", label="model")
+        notes.append(f"Model curve from {model}. The model has the LDO-off quiescent law of its own block run; "
+                     "its limiter law is fitted from 1.05 V up and extrapolated below.")
 
     try:
         peak_dbm, peak_pct = curves.peak(power, efficiency)
@@ -115,7 +124,7 @@ def draw_model(axes, path):
     """Model curves of VRECT and VREG from a model sweep's table.
 
     The table has a header line naming its columns, of which pin_dbm, vrect_v
-    and vreg_v are drawn.
+    and vreg_v are drawn (python3 -m model.bench model_sweep writes it).
     """
     table = curves.read_table(path, ["pin_dbm", "vrect_v", "vreg_v"])
     order = np.argsort(table["pin_dbm"])
@@ -156,7 +165,7 @@ def rails_plot(runs, provenance, out, model):
     axes.set_ylabel("voltage (V)")
     axes.set_xlim(-10.5, 10.5)
     axes.grid(alpha=0.3)
-    axes.set_ylim(0.9, 1.3)
+    axes.set_ylim(0.85, 1.3)
     axes.legend(fontsize=8, loc="center right")
     axes.set_title("VRECT and VREG against available power, tt, 10 uA load")
     finish(figure, out / "rails.png", provenance.caption([folder], EXTRACTED), notes)
@@ -234,7 +243,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots of the datasheet runs")
     parser.add_argument("runs", type=Path, help="folder of make datasheet (build/datasheet)")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
-    parser.add_argument("--model", type=Path, help="model sweep table (pin_dbm, vrect_v, vreg_v) to draw")
+    parser.add_argument("--model", type=Path, help="model sweep table (pin_dbm, vrect_v, vreg_v, efficiency_pct) to draw")
     arguments = parser.parse_args(argv)
 
     if arguments.model is not None and not arguments.model.is_file():
@@ -243,7 +252,8 @@ def main(argv=None):
     arguments.out.mkdir(parents=True, exist_ok=True)
     provenance = Provenance(arguments.runs.resolve())
     failed = False
-    for plot, extra in ((efficiency_plot, ()), (rails_plot, (arguments.model,)), (reset_plot, ()), (loop_plot, ())):
+    for plot, extra in ((efficiency_plot, (arguments.model,)), (rails_plot, (arguments.model,)), (reset_plot, ()),
+                        (loop_plot, ())):
         try:
             plot(provenance.runs, provenance, arguments.out, *extra)
         except MeasureError as error:
