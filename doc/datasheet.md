@@ -26,7 +26,12 @@ set point limited by its dropout. Its parameters are fitted at each corner to
 block runs of the extracted bridge and limiter and the other blocks'
 schematics, and it runs in the same 50 ohm source and L-match as the
 transistors. At typical the fit gives 116 fF across the ports, a limiter
-onset of 1.2576 V and a set point of 1.0004 V.
+onset of 1.2576 V and a set point of 1.0004 V. For the datasheet's curves the
+model also runs in the efficiency bench's setup, with 20 kohm on VRECT and
+VREG unloaded. The LDO of the model has no off state, so there the quiescent
+law comes from a block run of bias, reset and LDO with the LDO disabled
+(2.76 uA at 1.2 V at typical), and the model's LDO passes no current once
+VREG has settled.
 
 ## Pins
 
@@ -123,11 +128,19 @@ figure in the whole signoff run and CI runs listed in the README.
 | VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 2.99 mV | model and extracted | model_agreement, slow_cold, -6 dBm |
 | device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.15 V, not met | extracted | rf, slow_cold, +10 dBm |
 | device voltage | -6 dBm | | 1.68 to 1.86 V | extracted | rf, every corner, -6 dBm |
+| VREG error, stretch | 10 uA load, -10 dBm | at most 50 mV | 266 mV, not met | extracted | rf, slow_cold, -10 dBm |
 
 The device voltage is the largest voltage between two terminals of any bridge
 or shunt device. It is not met: each port peaks at the rail plus the upper
 leg's drop, 2.0 V at typical and +10 dBm, against the 1.5 V drain-source
 rating of the kit's lv devices (doc/attempts/device_stress.md).
+
+The stretch row at -10 dBm gates nothing. Its figures come from runs of
+`signoff sim` at slow_cold and fast_hot on 2026-12-25, with the start table
+of commit 6a2c69f, and at typical from the `make datasheet` run below. Below the limiter's onset the rail settles
+where the bridge's output meets the rail load, and VREG follows it in dropout:
+0.905 V at typical, 0.734 V at slow_cold and 0.995 V at fast_hot, where the
+row alone holds (5.52 mV).
 
 The reset rows hold in 29 of 30 mismatch samples. Sample 21 of the typical
 mismatch run stops with a timestep too small at the reset's release, and its
@@ -137,21 +150,46 @@ figures are missing.
 
 The plots are drawn by doc/plots.py and doc/layout_plots.py from the runs of
 `make datasheet` (build/datasheet), on the tree named in each caption. The
-bridge and limiter are extracted in every plot of a simulation.
+bridge and limiter are extracted in every plot of a simulation. The curves
+below come from the run of 2026-12-25 on tree e64054e
+(build/datasheet/tree.txt), in which every level from -10 to +10 dBm passed
+its settled check.
 
 | plot | shows | run |
 |---|---|---|
-| plots/efficiency.png | efficiency against available power, LDO off, 20 kohm | efficiency, tt, -6 to +10 dBm |
-| plots/rails.png | VRECT and VREG against available power, 10 uA load | rf, tt, -6 to +10 dBm |
+| plots/efficiency.png | efficiency against available power, LDO off, 20 kohm, transistors and model | efficiency, tt, -10 to +10 dBm; model_sweep, tt |
+| plots/rails.png | VRECT and VREG against available power, 10 uA load, transistors and model | rf, tt, -10 to +10 dBm; model_sweep, tt |
 | plots/reset.png | VREG and rst_n on the tester's pad ramp | por, tt |
 | plots/loops.png | loop gain and phase of the LDO and the limiter | ldo_loop and limiter_loop, tt |
 | plots/layout_bridge.png, plots/layout_limiter.png | the drawn bridge (310.7 x 457.1 um, mostly the 200 pF store) and limiter (141.4 x 67.4 um) | build/layout from layout/bridge.py and layout/limiter.py |
 
-Efficiency is 24.6% at -6 dBm and falls above it, where the limiter shunts
-what the 20 kohm load does not take (19.9% at -4 dBm, 7.9% at 0 dBm). The
-levels of -10, -8 and -4 dBm are missing from the rail plot, and -10 and
--8 dBm from the efficiency plot, because their runs failed the settled check:
-the RF benches start near the operating point only at -6 dBm and from 0 dBm
-up, so the peak of the efficiency curve and the power at which it first
-reaches 15% are not placed. The model's curve is not drawn on the rail plot
-yet.
+| available power | VRECT, 10 uA load | VREG | efficiency, 20 kohm | VRECT on 20 kohm |
+|---|---|---|---|---|
+| -10 dBm | 0.918 V | 0.905 V | 16.6% | 0.577 V |
+| -8 dBm | 1.255 V | 0.999 V | 20.8% | 0.812 V |
+| -6 dBm | 1.257 V | 0.999 V | 24.6% | 1.112 V |
+| -4 dBm | 1.257 V | 0.999 V | 19.9% | 1.258 V |
+| -2 dBm | 1.257 V | 1.000 V | 12.5% | 1.258 V |
+| 0 dBm | 1.257 V | 0.999 V | 7.9% | 1.258 V |
+| +2 dBm | 1.258 V | 0.999 V | 5.0% | 1.258 V |
+| +4 dBm | 1.258 V | 0.999 V | 3.1% | 1.258 V |
+| +6 dBm | 1.258 V | 0.999 V | 2.0% | 1.258 V |
+| +8 dBm | 1.258 V | 0.999 V | 1.3% | 1.258 V |
+| +10 dBm | 1.258 V | 0.999 V | 0.8% | 1.258 V |
+
+Efficiency rises with the carrier while the rail on 20 kohm is below the
+limiter's onset, and falls once the limiter shunts what the load does not
+take, since the load's power then stays at 79 uW. A cubic spline through the
+levels peaks at 24.6% at -6.05 dBm. Efficiency is already 16.6% at -10 dBm,
+the lowest level run, so the power at which it first reaches 15% lies below
+the levels run. On the falling side it drops below 15% at about -2.7 dBm
+(linear between -4 and -2 dBm).
+
+With the 10 uA tag load the rail reaches the limiter's onset at -8 dBm, and
+from there up VREG is held within 0.7 mV of 1.0 V. At -10 dBm the rail
+settles at 0.918 V and VREG follows it in dropout to 0.905 V.
+
+The model's curves come from the model_sweep bench in the same run
+(build/datasheet/model), fitted at typical. It lies within 2 mV of the
+transistors' VRECT from -8 dBm up and 14 mV low at -10 dBm, and within
+0.25 points of their efficiency at every level.

@@ -330,21 +330,37 @@ bound of 0.1 A, because the step leaves nothing of the linear part to fit.
 
 ## Datasheet levels outside the settled starts
 
-In the `make datasheet` run of 2026-12-25 at typical (build/datasheet/power),
-the rf runs at -10, -8 and -4 dBm and the efficiency runs at -10 and -8 dBm
-failed their settled check. The rf start table has rows for -10 dBm, -6 dBm
-and the levels above -3 dBm, so -8 and -4 dBm start from the -6 dBm row (50 uA
-at 1.257 V). The rail then still moved by +2.84 uA (-8 dBm) and -0.395 uA
-(-4 dBm) of store current against the 0.2 uA allowed, and -10 dBm drifted by
-+0.288 uA as in the whole run. The efficiency deck has a single start, the
--6 dBm rail of 1.11 V at 57.5 uA, and below -6 dBm its rail was still falling
-(-1.13 uA against 41.2 uA of load at -8 dBm, -2.85 uA against 30.8 uA at
--10 dBm). Those levels are left out of the datasheet plots with a note. The
-efficiency curve then starts at -6 dBm with its highest value (24.6%), so
-neither its peak nor the power at which it first reaches 15% can be placed
-within the levels that ran. Not fixed: each level needs its own start, either
-as rows of the start tables or by setting the start parameters with --at,
-which signoff writes after the deck's own lines (not tried).
+In the `make datasheet` run of 2026-12-25 at typical, the rf runs at -10, -8
+and -4 dBm and the efficiency runs at -10 and -8 dBm failed their settled
+check. The rf start table had rows for -10 dBm (a guess of 16 uA at 0.90 V),
+-6 dBm and the levels from -3 dBm up, so -8 and -4 dBm started from the
+-6 dBm row (50 uA at 1.257 V) and still moved by +2.84 and -0.395 uA of store
+current against the 0.2 uA allowed, and -10 dBm by +0.288 uA. The efficiency
+deck had the single start of -6 dBm (57.5 uA at 1.11 V), and below it the
+rail was still falling (-1.13 uA at -8 dBm, -2.85 uA at -10 dBm).
+
+Each of those levels now has its own start, as rows of
+bench/fixture/start_table.spice and bench/efficiency.spice, found from short
+runs with irect_start and vrect_start set by `--at`. The rows name the runs
+and the store current each gave. The -6 dBm row was far off at -8 dBm because
+the rail there settles at the limiter's onset (1.255 V) on about 22 uA, so the
+shunt carries almost nothing, where the -6 dBm row starts it at 33 uA. At
+-10 dBm the rail settles below the onset, at 0.918 V (tt), 0.753 V
+(slow_cold) and 1.031 V (fast_hot), and it moves there with a time constant
+of several microseconds, so its start must lie within a few millivolts of the
+settled rail. The model's rails from the model sweep, which runs in about a
+minute, were the first tries, and they were within 15 mV at every level.
+
+In the `make datasheet` run of 2026-12-25 on tree e64054e every rf and
+efficiency run from -10 to +10 dBm passed its settled check, and the runs of
+rf at -10 dBm at slow_cold and fast_hot (signoff sim, same day) passed with
+-0.056 and +0.067 uA, so the stretch row sensitivity is now measured at every
+corner. It misses, as a stretch row may: VREG follows the rail in dropout, to
+0.905 V at typical and 0.734 V at slow_cold (95.5 and 265.9 mV of error), and
+only fast_hot holds (5.52 mV). The make still ends with status 1, because
+signoff sim judges every row of the swept benches at every level it runs
+(efficiency at +10 dBm against the -6 dBm row, for example), although every
+run printed its figures.
 
 ## rf_start cut off by the run time-out
 
@@ -354,3 +370,14 @@ rf_start runs (16 us of carrier) were stopped by signoff's default limit of
 model_agreement ran three ngspice processes of its own and two release runs
 of the drawn blocks shared the cores. Alone on the machine each took about
 24 minutes and met its rows. The bench now allows 60 minutes a run.
+
+## Model sweep at -10 dBm not settled in one run
+
+The first model sweep started every level at the clamp level and cancelled
+80% of the store for 10 us, and at -10 dBm its rail still fell by 0.2 uA of
+store current at the end (signoff sim of model_sweep at typical). With VREG
+in dropout the LDO ties the 100 pF on vreg to the rail, so the cancelling
+source took only about half of the capacitance that the rail moves, and the
+time constant fell from about 7 us to 3.4 us rather than to a fifth. A level
+that is not settled now runs again from the rail and VREG at the end of the
+last run, up to four rounds, and -10 dBm settles in the second.
