@@ -124,11 +124,11 @@ Two findings were judged on estimates that the first simulations proved wrong.
 The fix of DR2 over-reaches: on an empty store the Miller capacitor lifts the
 shunt gate with the rail, so the shunt turns on near a gate of 0.45 V and the
 rail stalls at 0.64 V even at +10 dBm (rf_step.vrect_final_v, own row
-carrier_step_rail, open in signoff/pending; doc/failures.md). The channel
+carrier_step_rail, met since; doc/failures.md). The channel
 voltage of DR6 is higher than its estimate of 1.6 V: rf.stress_v reads 2.20 V
 at typical and 2.34 V at slow_cold, both at +10 dBm, because the port rises a
-full diode-connected PMOS drop above the rail. It stays open in
-signoff/pending (device-stress).
+full diode-connected PMOS drop above the rail. It stays unmet (own row
+device_stress, out of reach in signoff/pending).
 
 Later change
 ------------
@@ -189,9 +189,9 @@ Each was then run on the first cut, and each held.
        PMOS drop above the rail, and nothing limits the port swing.
        rf.stress_v reads 2.20 V at typical and 2.34 V at slow_cold.
      - high
-     - Open (see signoff/pending, device-stress). Port shunts driven from the
-       shunt gate would need about 6,000 um a port, far beyond the 0.15 pF
-       input budget (DR19).
+     - Open (own row device_stress, out of reach in signoff/pending). Port
+       shunts driven from the shunt gate would need about 6,000 um a port,
+       far beyond the 0.15 pF input budget (DR19).
      - rf.stress_v at +10 dBm, every corner (own row device_stress)
    * - DR14
      - VREG following a fast rise of the rail. The LDO's Miller capacitor
@@ -353,7 +353,8 @@ follows it.
      - Not built. A port-side limiter needs its drive pole well above the
        Miller loop's crossover and a bench of its own: a carrier step on a
        settled rf run, with a row on the decay, at every corner.
-     - none yet (port-limiting in signoff/pending)
+     - none yet (rows port_limiting_tt, port_limiting_slow_cold and
+       port_limiting_fast_hot, out of reach in signoff/pending)
    * - DR26
      - Port shunts in saturation at the port's peak: 1.25 mA with 1.75 V
        across a 40 um device, the hot-carrier case, which stress_v does not

@@ -39,4 +39,5 @@ the least margin of any corner. And at the two slow corners VREG ends the
 2 us carrier step at 1.15 V (slow_cold_high) and 1.18 V (slow_passives_fast),
 because VREG follows the rail up before the LDO's amplifier is biased; the
 reset is still asserted at slow_cold_high then. That start-up overshoot is
-open in signoff/pending (vreg-start-overshoot).
+held by the own row carrier_step_vreg, which stays unmet and out of reach
+after three recorded attempts (doc/attempts/carrier_step_vreg.md).
