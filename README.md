@@ -31,76 +31,99 @@ of the rail.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ikaria.toml` on
-2026-12-25 (build folder `build/signoff/ikaria/spec/BENCH/RUN`), with the
-bridge and limiter drawn and extracted (capacitance only) and the other
-blocks as schematics with estimated wire loads. That run was made on the tree
-just before the start table gained its per-corner value at -6 dBm and the
-power-step run grew from 6.5 to 8 us; the rows that changed with those two
-edits are marked. The run column names the bench, corner and parameters of
-the worst value.
+The figures below come from the clean-clone CI run of 2026-12-25 (`.ci/run`
+with an empty HOME on tree 12e2f82, build folder
+`build/signoff/ikaria/spec/BENCH/RUN`), with the bridge and limiter drawn and
+extracted (capacitance only) and the other blocks as schematics with
+estimated wire loads. The run column names the bench, corner and parameters
+of the worst value. Rows marked (own) are the project's own, and the rows in
+bold stay unmet and out of reach after three recorded attempts each
+(doc/attempts/), listed in `signoff/pending`.
 
 | row | limit | worst figure | run | from |
 |---|---|---|---|---|
-| main_typical | at most 50 mV | 0.56 mV (judged in that run as lacking its unit prefix; the bench now declares it as printed) | rf, tt, 0 dBm | extracted core |
-| main_corners | at most 50 mV | 1.06 mV (as main_typical) | rf, fast_hot, 0 dBm | extracted core |
-| regulation | at most 50 mV | 1.11 mV at +10 dBm (fast_hot), 0.42 mV at -6 dBm (slow_cold); -6 dBm at tt and fast_hot failed the settled check in that run (start table since corrected) | rf, fast_hot, +10 dBm | extracted core |
-| regulation_mismatch | at most 50 mV | 2.10 mV (in the clean-clone CI run of the final tree; in the whole run every sample had failed the settled check before the start was corrected) | rf, tt, -6 dBm, sample 6 of 8 | extracted core |
+| main_typical | at most 50 mV | 0.556 mV | rf, tt, 0 dBm | extracted core |
+| main_corners | at most 50 mV | 1.06 mV | rf, fast_hot, 0 dBm | extracted core |
+| regulation | at most 50 mV | 1.22 mV (1.11 mV at +10 dBm, fast_hot) | rf, fast_hot, -6 dBm | extracted core |
+| regulation_mismatch | at most 50 mV | 2.09 mV | rf, tt, -6 dBm, sample 6 of 8 | extracted core |
 | clamp | at most 1.32 V | 1.261 V | rf, slow_cold, +10 dBm | extracted core |
-| clamp_mismatch | at most 1.32 V | 1.261 V | rf, tt, +10 dBm, 8 samples | extracted core |
+| clamp_mismatch | at most 1.32 V | 1.261 V | rf, tt, +10 dBm, sample 3 of 8 | extracted core |
 | limiter_phase_margin | at least 45 deg | 54.4 deg | limiter_loop, fast_hot, 10 uA | extracted limiter |
 | efficiency | at least 15 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
 | efficiency_stretch | at least 20 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
 | ldo_phase_margin | at least 45 deg | 78.1 deg | ldo_loop, fast_hot, no extra load | schematic |
-| reset_rise | 0.85 to 0.95 V | 0.901 to 0.902 V | por, all three corners | schematic |
-| reset_hysteresis | at least 40 mV | 64.1 mV | por, fast_hot | schematic |
-| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.907 V in 28 samples; samples 10 and 21 stopped in the CI run (pending) | por, tt, 30 samples | schematic |
-| reset_hysteresis_mismatch | at least 40 mV | 62.9 mV in 28 samples; samples 10 and 21 stopped in the CI run (pending) | por, tt, 30 samples | schematic |
-| startup | at most 100 us | 4.09 us (CI run of 2026-12-25 with the synthesised test-mode netlist; 3.63 us with the hand netlist) | startup, slow_cold | schematic |
+| reset_rise | 0.85 to 0.95 V | 0.900 to 0.901 V | por, all three corners | schematic |
+| reset_hysteresis | at least 40 mV | 63.4 mV | por, fast_hot | schematic |
+| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.907 V, all 30 samples | por, tt, 30 samples | schematic |
+| reset_hysteresis_mismatch | at least 40 mV | 62.5 mV, all 30 samples | por, tt, sample 8 | schematic |
+| startup | at most 100 us | 2.59 us | startup, slow_cold | schematic |
 | quiescent | at most 8 uA | 3.97 uA | iq, tt | schematic |
-| readback | at most 20 mV | 1.49 mV | readback, tt, leg 4 | schematic |
+| readback | at most 20 mV | 1.49 mV | readback, tt, leg 2 | schematic |
+| regulation_model | at most 50 mV | 0.608 mV | model, fast_hot | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
+| model_agreement | at most 40 mV | 1.45 mV | model_agreement, fast_hot | model against the extracted core at -6, -1 and +4 dBm |
+| logic_bench | 0 mismatches | 0 | logic | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
+| flow_violations | 0 | 0 | flow | stock flow |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 5.348 ns, 5.739 ns | flow | stock flow, 5% derate |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 4.338 ns, 4.136 ns | flow | stock flow, 5% derate |
 | carrier_step (own) | at most 1.32 V | 1.311 V | rf_step, fast_hot | extracted core |
 | carrier_step_rail (own) | at least 1.10 V | 1.257 V | rf_step, slow_cold | extracted core |
-| cold_start_release (own) | at most 100 us | 8.93 us (7.38 us at tt) | rf_start, slow_cold | extracted core |
-| cold_start_regulation (own) | at most 50 mV | 3.5 mV | rf_start, slow_cold | extracted core |
-| power_step_up (own) | at most 50 mV | 10.4 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
-| power_step_up_clamp (own) | at most 1.32 V | 1.311 V | rf_power_step, slow_cold, +10 dBm | extracted core |
-| power_step_down (own) | at most 50 mV | 8.6 mV (in the clean-clone CI run of the final tree, 8 us; the 6.5 us run of the whole run had failed the settled check at slow_cold) | rf_power_step, slow_cold, -6 dBm | extracted core |
-| power_step_down_clamp (own) | at most 1.32 V | 1.271 V (1.270 V at slow_cold in the CI run, as above) | rf_power_step, tt, -6 dBm | extracted core |
-| device_stress (own) | at most 1.5 V | **2.15 V, unmet**, out of reach after three recorded attempts (doc/attempts/device_stress.md; pending) | rf, slow_cold, +10 dBm | extracted core |
-| sensitivity (stretch) | at most 50 mV | not measured: every -10 dBm run failed its settled check (rail still rising) | rf, -10 dBm | extracted core |
-| regulation_model | at most 50 mV | 0.608 mV (tt 0.312, slow_cold 0.288; 0.608 again in the CI run) | model, fast_hot (`signoff sim`) | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
-| model_agreement | at most 40 mV | 2.99 mV (tt 0.729, fast_hot 1.45; 2.985 in the CI run) | model_agreement, slow_cold, -6 dBm (`signoff sim`) | model against the extracted core |
-| logic_bench | 0 mismatches | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
-| logic_reset | 0 unknown outputs | 0 | logic (`signoff sim`, tt) | RTL in Icarus |
-| flow_violations | 0 | 0 | flow (`signoff sim`, tt) | stock flow |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 5.348 ns, 5.739 ns | flow (`signoff sim`, tt) | stock flow, 5% derate |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 4.338 ns, 4.136 ns | flow (`signoff sim`, tt) | stock flow, 5% derate |
+| cold_start_release (own) | at most 100 us | 8.56 us (7.45 us at tt) | rf_start, slow_cold | extracted core |
+| cold_start_regulation (own) | at most 50 mV | 2.51 mV | rf_start, slow_cold | extracted core |
+| power_step_up (own) | at most 50 mV | 9.66 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
+| power_step_up_clamp (own) | at most 1.32 V | 1.309 V | rf_power_step, slow_cold, +10 dBm | extracted core |
+| power_step_down (own) | at most 50 mV | 8.62 mV | rf_power_step, slow_cold, -6 dBm | extracted core |
+| power_step_down_clamp (own) | at most 1.32 V | 1.271 V | rf_power_step, tt, -6 dBm | extracted core |
+| **device_stress (own)** | at most 1.5 V | **2.148 V, unmet** (2.047 V at tt, 1.930 V at fast_hot) | rf, slow_cold, +10 dBm | extracted core |
+| **port_limiting_tt (own)** | at most 1.764 V (the -6 dBm figure) | **2.047 V, unmet** | rf, tt, +10 dBm | extracted core |
+| **port_limiting_slow_cold (own)** | at most 1.863 V (the -6 dBm figure) | **2.148 V, unmet** | rf, slow_cold, +10 dBm | extracted core |
+| **port_limiting_fast_hot (own)** | at most 1.675 V (the -6 dBm figure) | **1.930 V, unmet** | rf, fast_hot, +10 dBm | extracted core |
+| **carrier_step_vreg (own)** | at most 1.05 V | **1.230 V, unmet** (1.132 V at tt, 1.055 V at fast_hot) | rf_step, slow_cold | extracted core |
+| **cold_start_clamp (own)** | at most 1.32 V | **1.358 V, unmet** (1.314 V at tt, met) | rf_start, slow_cold | extracted core |
+| sensitivity (stretch, gates nothing) | at most 50 mV | 266 mV, missed (95.5 mV at tt, 5.53 mV at fast_hot) | rf, slow_cold, -10 dBm | extracted core |
+
+In that run every other row was met, all three planted faults of
+signoff/ikaria.toml were caught (por hysteresis tap, test-mode leg codes,
+LDO divider segment), and the run ended SIGNOFF OPEN, with only the six rows
+above in signoff/pending. signoff/bridge.toml and signoff/limiter.toml ended
+SIGNOFF PASS in the same run, the bridge's layout fault caught.
+
+The six unmet rows come in three groups. Each port of the bridge peaks at the
+rail plus the upper leg's drop, so the bridge devices see 1.68 to 1.86 V at
+-6 dBm and 1.93 to 2.15 V at +10 dBm against the 1.5 V rating of the lv
+devices. 1.5 V would need both legs under 0.25 V at their peaks, and the three
+attempts at port-side limiting (doc/attempts/device_stress.md), the most it
+could give being the -6 dBm figure, did not bring +10 dBm down to -6 dBm
+(best, not built: 1.749 V against 1.705 V at typical with a loop close to
+instability). On a +10 dBm carrier arriving on an empty store VREG follows the
+rail up before the LDO's amplifier takes hold
+(doc/attempts/carrier_step_vreg.md), and on a -6 dBm start the rail
+overshoots at slow_cold when the limiter's hold lets go
+(doc/attempts/cold_start_clamp.md).
 
 The drawn blocks have their own configurations, signoff/bridge.toml and
 signoff/limiter.toml, each with DRC, LVS, extraction, one row on the block
-alone and our own check of two kit rules (layout/rules.py). Both ended with
-SIGNOFF PASS in runs of 2026-12-25: the bridge rectifies 0.799 V at slow_cold
-into 5 kohm from a 2.0 V drive (row rectified, at least 0.78 V), and the
-limiter sinks 1 mA at 1.255 to 1.258 V (row clamp_1ma). The drawn bridge is
-310.7 x 457.1 um and loads each port with 50 fF of wiring; the drawn limiter
-covers 9,533 um2.
-`signoff run --release` on both (2026-12-25, this tree) ended SIGNOFF PASS:
-the bridge with DRC, LVS, extraction, its rows and its layout fault caught,
-the limiter with DRC, LVS, extraction and its rows. It was not run on
-signoff/ikaria.toml, whose pending list (device stress, the reset mismatch
-sample, the datasheet's gaps and the open items) still stands, so no release
-of the whole circuit can be cut yet.
+alone and our own check of two kit rules (layout/rules.py): the bridge
+rectifies 0.799 V at slow_cold into 5 kohm from a 2.0 V drive (row
+rectified, at least 0.78 V), and the limiter sinks 1 mA at 1.258 to 1.259 V
+(row clamp_1ma). The drawn bridge is 310.7 x 457.1 um and loads each port
+with 50 fF of wiring; the drawn limiter covers 9,533 um2. `signoff run
+--release` ended SIGNOFF PASS on both (2026-12-25, tree 0635ba5, which
+differs from the CI run's tree in documents only).
 
-Other figures of the same run: device stress at -6 dBm is 1.68 to 1.86 V, so
-+10 dBm stays higher than -6 dBm (port shunts with a drive of their own
-brought +10 dBm to 1.749 V against 1.705 V at -6 dBm at typical in scratch
-runs, with a limiter loop close to instability, and were not built); the match puts 47% of the available power
-into the chip at -6 dBm (from the chip's admittance in the efficiency run);
-efficiency read 24.39% at a 50 ps step and 24.34% at 25 ps (scratch
-efficiency runs at typical before the new LDO and limiter). The crossings of
-the ranges are in doc/crossings.md. What is not met or not built is listed in
-`signoff/pending`, which CI prints.
+`signoff run --release signoff/ikaria.toml` (2026-12-25, tree c45a8b6, again
+differing from the CI run's tree in documents only, 41 minutes of spec check) ended SIGNOFF OPEN, not signed off, with exactly
+the figures of the CI run: 33 of 39 rows met, the six rows above unmet and
+standing in signoff/pending as out of reach, and all three faults caught. So
+no release of the whole circuit is cut while those rows stand.
+
+Other figures: the match puts 47% of the available power into the chip at
+-6 dBm (from the chip's admittance in the efficiency run); efficiency read
+24.39% at a 50 ps step and 24.34% at 25 ps (scratch efficiency runs at typical
+before the new LDO and limiter). The datasheet's curves from -10 to +10 dBm,
+with the model's, are in doc/datasheet.md; efficiency peaks at 24.6% near
+-6 dBm and is already 16.6% at -10 dBm. The crossings of the ranges are in
+doc/crossings.md.
 
 ## Set-up and use
 
@@ -121,32 +144,27 @@ crossings of the ranges, outside CI (doc/crossings.md). `make datasheet` runs th
 sweeps outside CI and draws the plots in doc/plots (doc/datasheet.md); one
 run took 74 minutes on two cores.
 
-Wall time of single runs inside the whole run of 2026-12-25 (ngspice, one
-thread a run, 8 cores with up to ten runs at once, so about a fifth slower
-than alone):
+Wall time of single runs inside the CI run of 2026-12-25 (ngspice, one
+thread a run, 8 cores shared by up to fourteen runs at once):
 
 | bench | simulated | wall time |
 |---|---|---|
-| rf (0 dBm) | 2.5 us | 6.8 min |
-| rf_step | 2 us | 5.5 min |
-| rf_power_step | 6.5 us (8 us since) | 11.8 min |
-| rf_start | 16 us | over 22 min |
-| efficiency | 4 us | 8.7 min |
+| rf | 2.5 us | 6 to 8 min |
+| rf_step | 2 us | 4 to 5 min |
+| rf_power_step | 8 us | 11 to 13 min |
+| rf_start | 16 us | 22 to 23 min |
+| efficiency | 4 us | 9 min |
 | por, startup, iq, readback, loops | DC force or .ac | seconds to half a minute |
 
-The last clean-clone CI run (2026-12-25, empty HOME, on the tree before the
-rf_start bench was given 60 minutes) failed: unit tests 207 passed,
-signoff/bridge.toml SIGNOFF PASS, and signoff/ikaria.toml SIGNOFF FAIL after
-60 minutes of its spec check, because both rf_start runs (16 us of carrier)
-had not finished after the tool's default 30 minutes, with the model benches
-and two release runs of the drawn blocks sharing the cores. Every other row
-passed or failed as listed in signoff/pending, and all three faults were
-caught. The rf_start bench now allows 60 minutes; no CI run has been made
-since.
-
-The whole `signoff run signoff/ikaria.toml` took 53 minutes of wall
-time on 8 cores, longer than the 30 minutes that CI aims at: the rf_start runs
-only begin once most rf runs are done, and each takes over 20 minutes.
+The clean-clone CI run of 2026-12-25 (`.ci/run`, empty HOME, tree 12e2f82)
+passed in 3052 s, about 51 minutes: unit tests 225 passed, then
+signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml SIGNOFF OPEN (47
+minutes of spec check) and signoff/limiter.toml SIGNOFF PASS. That is longer
+than the 30 minutes that CI aims at: the rf_start runs only begin about 14
+minutes into the spec check, once most rf runs are under way, and each takes
+over 20 minutes. `make datasheet` exits non-zero because `signoff sim` judges
+every row at every level of its sweep (efficiency at +10 dBm against the
+-6 dBm row, for example); every run of its last make printed its figures.
 
 ## Layout of the project
 
