@@ -16,8 +16,17 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout matplotlib
 
 # whole circuit at typical, 0 dBm: VRECT, VREG and the reset state
-demo: deps logic
-	signoff sim signoff/ikaria.toml rf --corner tt --at pin_dbm=0 --samples 0
+# signoff sim also judges rows of other levels against this run's figures, so
+# its exit status and row lines are left out; a run without figures fails.
+DEMO := build/demo
+demo: deps layout logic
+	@rm -rf $(DEMO); mkdir -p $(DEMO)
+	@echo "the rf bench at 0 dBm, typical: a few minutes"
+	@signoff sim signoff/ikaria.toml rf --corner tt --at pin_dbm=0 --samples 0 -j 1 --out $(DEMO)/run > $(DEMO)/sim.log 2>&1 || true
+	@grep -q "^rf tt pin_dbm=0" $(DEMO)/sim.log || { cat $(DEMO)/sim.log; echo "demo: the run printed no figures"; exit 1; }
+	@grep "^rf tt pin_dbm=0" $(DEMO)/sim.log | tr ',' '\n' | sed 's/^rf tt pin_dbm=0.0: //; s/^ *//'
+	@echo "waveforms (time, vrect, vreg, rfa, rfb, xa, xb, rst_n): $$(ls $(DEMO)/run/spec/rf/*/rf.dat)"
+	@echo "deck and ngspice log: $$(ls -d $(DEMO)/run/spec/rf/*)"
 
 # drawn blocks, from their scripts in layout/
 layout: $(LAYOUTS)
