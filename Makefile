@@ -19,7 +19,7 @@ deps:
 # signoff sim also judges rows of other levels against this run's figures, so
 # its exit status and row lines are left out; a run without figures fails.
 DEMO := build/demo
-demo: deps layout logic
+demo: deps layout extract logic
 	@rm -rf $(DEMO); mkdir -p $(DEMO)
 	@echo "the rf bench at 0 dBm, typical: a few minutes"
 	@signoff sim signoff/ikaria.toml rf --corner tt --at pin_dbm=0 --samples 0 -j 1 --out $(DEMO)/run > $(DEMO)/sim.log 2>&1 || true
@@ -37,6 +37,25 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout/pcells-$*
 	TMPDIR=$(abspath build/layout/pcells-$*) $(LAYOUT_PYTHON) $< $@
 
+# Magic's extraction of the drawn blocks, with each device's fingers merged
+# (layout/merge_fingers.py says why that is exact). The signoff configuration
+# names the merged netlists, so Magic's own comes from a copy of it without them.
+MERGED := build/merged/bridge.spice build/merged/limiter.spice
+.PHONY: extract
+extract: $(MERGED)
+.SECONDARY: $(MERGED:build/merged/%=build/magic/%)
+
+build/magic/ikaria.toml: signoff/ikaria.toml
+	mkdir -p build/magic
+	sed '/^extracted = /d' $< > $@
+
+build/magic/%.spice: build/layout/%.gds circuit/%.spice build/magic/ikaria.toml
+	signoff extract build/magic/ikaria.toml $* --to build/magic
+
+build/merged/%.spice: build/magic/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	$(PYTHON) -m layout.merge_fingers $< $@
+
 # test-mode decode in the kit's cells, simulated in every deck
 .PHONY: logic flow
 logic: build/logic/testmode.spice
@@ -52,7 +71,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; SIGNOFF OPEN (all misses pending) passes
-signoff: deps layout logic
+signoff: deps layout extract logic
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
@@ -64,7 +83,7 @@ test: unit signoff
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 CROSSING_BENCHES := startup por iq readback limiter_loop ldo_loop rf_step
-crossings: deps layout logic
+crossings: deps layout extract logic
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/ikaria.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
@@ -79,7 +98,7 @@ crossings: deps layout logic
 DATASHEET_DBM := -10,-8,-6,-4,-2,0,2,4,6,8,10
 DATASHEET_JOBS ?= 2
 DATASHEET_MODEL ?= build/datasheet/model/spec/model_sweep/tt/model_sweep.txt
-datasheet: deps layout logic model
+datasheet: deps layout extract logic model
 	@rm -rf build/datasheet; mkdir -p build/datasheet
 	@git describe --always --dirty > build/datasheet/tree.txt 2>/dev/null || echo "not a git checkout" > build/datasheet/tree.txt
 	@status=0; \
