@@ -66,11 +66,21 @@ xrd3 fb d3 vss rhigh w=1.5u l=214.6u
 xrd4 d3 d4 vss rhigh w=1.5u l=214.6u
 xrd5 d4 vss vss rhigh w=1.5u l=214.6u
 
-* output capacitor, 100 pF
-xcl1 vreg vss cap_cmim w=129.1u l=129.1u
-xcl2 vreg vss cap_cmim w=129.1u l=129.1u
-xcl3 vreg vss cap_cmim w=129.1u l=129.1u
-xcl4 vreg vss cap_cmim w=129.1u l=129.1u
+* output capacitor, 100 pF in 12 plates
+* 74.48 um keeps each plate under the kit's 5625 um2 per MIM device, and
+* 12 of them give 100.0 pF with their edges.
+xcl1 vreg vss cap_cmim w=74.48u l=74.48u
+xcl2 vreg vss cap_cmim w=74.48u l=74.48u
+xcl3 vreg vss cap_cmim w=74.48u l=74.48u
+xcl4 vreg vss cap_cmim w=74.48u l=74.48u
+xcl5 vreg vss cap_cmim w=74.48u l=74.48u
+xcl6 vreg vss cap_cmim w=74.48u l=74.48u
+xcl7 vreg vss cap_cmim w=74.48u l=74.48u
+xcl8 vreg vss cap_cmim w=74.48u l=74.48u
+xcl9 vreg vss cap_cmim w=74.48u l=74.48u
+xcl10 vreg vss cap_cmim w=74.48u l=74.48u
+xcl11 vreg vss cap_cmim w=74.48u l=74.48u
+xcl12 vreg vss cap_cmim w=74.48u l=74.48u
 
 * estimated wire load
 xcw_fb fb vss cparasitic c=5f
