@@ -67,8 +67,8 @@ xrd4 d3 d4 vss rhigh w=1.5u l=214.6u
 xrd5 d4 vss vss rhigh w=1.5u l=214.6u
 
 * output capacitor, 100 pF in 12 plates
-* 74.48 um keeps each plate under the kit's 5625 um2 per MIM device, and
-* 12 of them give 100.0 pF with their edges.
+* Each 74.48 um plate is 5547 um2, within the kit's 5625 um2 for one MIM
+* device (MIM.g), and the twelve give 99.99 pF with their edges.
 xcl1 vreg vss cap_cmim w=74.48u l=74.48u
 xcl2 vreg vss cap_cmim w=74.48u l=74.48u
 xcl3 vreg vss cap_cmim w=74.48u l=74.48u
