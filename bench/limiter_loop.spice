@@ -54,27 +54,30 @@ repeat 4
   op
 end
 
-* figures, each only when its operating point is right
+* operating point
 let shunt_ua = 1e6 * (i(vground) - i(vground_leak))
 let idle_ua = 1e6 * i(vground_leak)
 let vrect_v = v(vrect)
+let leak_v = v(leak_rail)
+let idle_miss = abs(leak_v - 1.2) >= 0.01
+let shunt_miss = abs(shunt_ua - 1e6 * $target) >= 1e4 * $target
 print vrect_v
-if abs(v(leak_rail) - 1.2) < 0.01
-  print idle_ua
-else
-  echo "limiter_loop: idle rail not at 1.20 V"
+if idle_miss
+  echo "limiter_loop: idle rail not at 1.20 V but $&leak_v V"
+end
+if shunt_miss
+  echo "limiter_loop: shunt current not reached, $&shunt_ua uA"
 end
 
-* loop gain, only at the set shunt current
-* Without loop.dat the post script fails, so a missed operating point cannot pass.
-if abs(shunt_ua - 1e6 * $target) < 1e4 * $target
-  print shunt_ua
+* loop gain, only at the right operating point
+* The post script fails on either message above and on a missing loop.dat,
+* so a wrong operating point cannot pass.
+if (idle_miss = 0) & (shunt_miss = 0)
+  print idle_ua shunt_ua
   set wr_singlescale
   set wr_vecnames
   ac dec 20 1 10g
   wrdata loop.dat v(vrect) v(sense)
-else
-  echo "limiter_loop: shunt current not reached"
 end
 .endc
 .end

@@ -3,9 +3,12 @@
 The bench puts an AC source in series between the returned node and the
 sense input, so the sense node carries the injection and the loop gain is
 T = -V(returned) / V(sense).  Usage: python3 -m measure.loop [FILE]
+The deck's run.log beside FILE must hold no operating-point message.
 """
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -92,8 +95,22 @@ def gain_margin(freq, gain):
     return min(margins)
 
 
+# a deck echoes "BENCH: ..." when its operating point is wrong
+MISSED_OPERATING_POINT = re.compile(r"^[ \t]*(ldo_loop|limiter_loop): .*$", re.MULTILINE)
+
+
+def check_log(path):
+    """Fail on a missing ngspice log or on any operating-point message in it."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    missed = [match.group(0).strip() for match in MISSED_OPERATING_POINT.finditer(path.read_text(errors="replace"))]
+    if missed:
+        raise MeasureError("; ".join(missed))
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else run_dir() / "loop.dat"
+    path = Path(argv[1]) if len(argv) > 1 else run_dir() / "loop.dat"
+    check_log(path.parent / "run.log")
     freq, ret_re, ret_im, sense_re, sense_im = read_columns(path, 4)
     gain = loop_gain(ret_re + 1j * ret_im, sense_re + 1j * sense_im)
     margin, unity = phase_margin(freq, gain)

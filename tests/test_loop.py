@@ -34,12 +34,27 @@ def test_two_pole_loop_has_its_analytic_margin():
     assert 45 < margin < 60
 
 
-def test_margin_moves_with_second_pole_in_either_order():
+def two_pole_margin(gain, pole1, pole2):
+    """Phase margin of two_pole, with unity gain from its quadratic in f squared."""
+    square = np.roots([1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - gain ** 2])
+    unity = np.sqrt(square[square > 0][0].real)
+    return 180 - np.degrees(np.arctan(unity / pole1) + np.arctan(unity / pole2))
+
+
+@pytest.mark.parametrize("seconds", [(5e4, 5e5), (5e5, 5e4)])
+def test_margin_moves_with_second_pole_in_either_order(seconds):
     freq = np.logspace(0, 9, 2000)
-    near = phase_margin(freq, two_pole(freq, 1000.0, 100.0, 5e4))[0]
-    far = phase_margin(freq, two_pole(freq, 1000.0, 100.0, 5e5))[0]
-    assert near < far
-    assert phase_margin(freq, two_pole(freq, 1000.0, 100.0, 5e5))[0] == far
+    margins = {}
+    for second in seconds:
+        margins[second] = phase_margin(freq, two_pole(freq, 1000.0, 100.0, second))[0]
+        assert phase_margin(freq, two_pole(freq, 1000.0, second, 100.0))[0] == pytest.approx(margins[second], abs=1e-9)
+
+    # 38.76 deg with the second pole at 50 kHz, 78.95 deg at 500 kHz
+    assert two_pole_margin(1000.0, 100.0, 5e4) == pytest.approx(38.76, abs=0.01)
+    assert two_pole_margin(1000.0, 100.0, 5e5) == pytest.approx(78.95, abs=0.01)
+    assert margins[5e4] == pytest.approx(two_pole_margin(1000.0, 100.0, 5e4), abs=0.05)
+    assert margins[5e5] == pytest.approx(two_pole_margin(1000.0, 100.0, 5e5), abs=0.05)
+    assert margins[5e4] < margins[5e5]
 
 
 def test_single_pole_gives_about_ninety_degrees():
@@ -148,13 +163,23 @@ def test_falling_frequencies_are_refused():
         gain_margin(freq, two_pole(freq, 1000.0, 100.0, 1e5))
 
 
-def write_loop(path, freq, gain):
+GOOD_LOG = """
+Circuit: * run at tt, 1.2 v, 27 c
+vreg_v = 1.00021
+iq_ldo_ua = 1.46643
+No. of Data Rows : 161
+"""
+
+
+def write_loop(path, freq, gain, log=GOOD_LOG):
     sense = np.ones_like(gain)
     returned = -gain * sense
     with open(path, "w") as handle:
         handle.write(" frequency v(vreg) v(vreg) v(sense) v(sense)\n")
         for row in zip(freq, returned.real, returned.imag, sense.real, sense.imag):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    if log is not None:
+        (path.parent / "run.log").write_text(log)
 
 
 def test_file_round_trip(tmp_path, capsys):
@@ -177,19 +202,37 @@ def test_file_round_trip_with_gain_margin(tmp_path, capsys):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(MeasureError):
+    (tmp_path / "run.log").write_text(GOOD_LOG)
+    with pytest.raises(MeasureError, match="absent.dat is missing"):
         main(["loop", str(tmp_path / "absent.dat")])
+
+
+def test_missing_log_fails(tmp_path):
+    freq = np.logspace(0, 9, 500)
+    write_loop(tmp_path / "loop.dat", freq, two_pole(freq, 100.0, 1e3, 1e12), log=None)
+    with pytest.raises(MeasureError, match="run.log is missing"):
+        main(["loop", str(tmp_path / "loop.dat")])
+
+
+def test_missed_set_point_fails(tmp_path):
+    freq = np.logspace(0, 9, 500)
+    log = GOOD_LOG + "ldo_loop: VREG of 0.9612 V or quiescent current of 1.46 uA out of range\n"
+    write_loop(tmp_path / "loop.dat", freq, two_pole(freq, 100.0, 1e3, 1e12), log=log)
+    with pytest.raises(MeasureError, match="VREG of 0.9612 V"):
+        main(["loop", str(tmp_path / "loop.dat")])
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "loop.dat"
     path.write_text(" frequency a a b b\n1 2 3 4 5\n1 2 x 4 5\n")
-    with pytest.raises(MeasureError):
+    (tmp_path / "run.log").write_text(GOOD_LOG)
+    with pytest.raises(MeasureError, match="not a row of numbers"):
         main(["loop", str(path)])
 
 
 def test_short_row_fails(tmp_path):
     path = tmp_path / "loop.dat"
     path.write_text(" frequency a a b b\n1 2 3 4 5\n2 2 3 4\n")
-    with pytest.raises(MeasureError):
+    (tmp_path / "run.log").write_text(GOOD_LOG)
+    with pytest.raises(MeasureError, match="expected 5 columns"):
         main(["loop", str(path)])
