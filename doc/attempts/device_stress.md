@@ -2,10 +2,11 @@
 
 The own row device_stress holds rf.stress_v to 1.5 V at +10 dBm at every
 corner. rf.stress_v is the largest voltage between any two terminals of a
-bridge device or a shunt over the run. The drawn circuit gives 2.06 V at
-typical, 2.15 V at slow_cold and 1.93 V at fast_hot at +10 dBm, and 1.68 to
-1.86 V at -6 dBm (whole signoff run of the drawn circuit, rf bench). The row
-stays unmet, and at every corner +10 dBm is still higher than -6 dBm.
+bridge device or a shunt over the run. The clean-clone CI run on tree
+85214ea (rf, drawn bridge and limiter) gave 2.047 V at typical, 2.15 V at
+slow_cold and 1.93 V at fast_hot at +10 dBm, and 1.764, 1.863 and 1.676 V at
+-6 dBm. The row stays unmet, and at every corner +10 dBm is still higher than
+-6 dBm.
 
 ## Analysis
 
@@ -20,16 +21,24 @@ peak (0.74 V here), and at -6 dBm the same terms give 1.7 to 1.86 V.
 Reaching 1.5 V at a rail of 1.25 V needs both legs to drop less than 0.25 V at
 their current peaks. The upper PMOS alone needs about 0.4 V at slow_cold at
 the load current, and an offset on the legs that would lower it makes the
-blocking devices leak more than the bridge rectifies at fast_hot (review
-finding DR18). So 1.5 V is out of reach for this bridge at this rail; the
-best that any port-side limiting can do is to bring +10 dBm down to the
--6 dBm figure, where the bridge carries about the same current.
+blocking devices leak more than the bridge rectifies at fast_hot (design
+review DR18). So 1.5 V is out of reach for this bridge, with diode-connected
+upper legs and X at vss, at this rail. Port-side limiting can at best bring
++10 dBm down to the -6 dBm figure, where the bridge carries about the same
+current. Leg offsets that a replica sets to track the corner (design review
+LR1) would change the bridge and were not tried.
 
 The own rows port_limiting_tt, port_limiting_slow_cold and
 port_limiting_fast_hot hold the stress at +10 dBm to the -6 dBm figure of
 each corner (1.764, 1.863 and 1.675 V, rf at -6 dBm, signoff sim of
-2026-12-25), which is the most that port-side limiting can give. They stay
-unmet with the same three attempts.
+2026-12-25). They stay unmet because no port-side limiter is built. The best
+attempt (device_stress_3.md) gave 1.749 V at typical and 1.643 V at fast_hot
+at +10 dBm, under the bounds of 1.764 and 1.675 V, and 1.866 V at slow_cold,
+3 mV over its 1.863 V. Its slow_cold and fast_hot runs lasted 2.5 us and were
+not settled, and against the attempt's own -6 dBm figures, which its shunts
+lowered too, +10 dBm stayed about 40 mV higher. It was stopped because its
+loop came close to instability (design review DR25), not for its figure, so
+these records do not show the three rows out of reach.
 
 The three attempts are recorded one a file: device_stress_1.md (port shunts
 on the shunt gate), device_stress_2.md (one shunt across the ports) and

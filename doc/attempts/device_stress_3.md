@@ -21,12 +21,13 @@ still takes the source's surplus near the peak in a narrower, higher pulse.
 With the drive forced to 0.65 V the rail collapsed to 0.955 V, so the drive
 sits on a steep part of the port shunts' characteristic.
 
-A separate review of this attempt found it close to unstable: after a 0.5 dB
-step of the carrier at +10 dBm the rail rang at 4.8 MHz (fast_hot) and
+Scratch runs made to review this attempt (design review DR25 to DR29)
+showed it close to unstable: after a 0.5 dB step of the carrier at +10 dBm
+the rail rang at 4.8 MHz (fast_hot) and
 7.3 MHz (slow_cold) with a damping ratio of about 0.1, because the port path
 has 36 to 200 times the rail shunt's transconductance behind a drive pole at
 1 to 3.5 MHz, and the limiter_loop bench, fed by a DC current, cannot see that
-path. It also found that the port shunts conduct about 1.25 mA with 1.75 V
+path. They also showed that the port shunts conduct about 1.25 mA with 1.75 V
 across them (hot-carrier stress that stress_v does not show), that they do
 not act on the carrier's arrival (rf_step stress 2.005 V), that their 12 to
 14 fF detune the match (efficiency 20.7% at typical against 24.6%, 26.6% with
@@ -38,4 +39,9 @@ period of about 2 us (typical, +10 dBm). Without the 80 fF on the drive the same
 settled, with either 40 um shunts and a diode ten times stronger or 20 um
 shunts, but the stress rose to 1.81 to 1.82 V (typical, +10 dBm, 6 us).
 
-The attempt was not built into the product.
+The attempt's +10 dBm figures of 1.749 V (typical) and 1.643 V (fast_hot)
+lie under the bounds of the own rows port_limiting_tt and
+port_limiting_fast_hot (1.764 and 1.675 V), and its 1.866 V at slow_cold lies
+3 mV over the 1.863 V of port_limiting_slow_cold, on a run that was not
+settled. The attempt was stopped for its loop, not for its figure, and was not
+built into the product.
