@@ -4,6 +4,9 @@ ikaria por: force pad ramped 1.3 V to 0.8 V and back at 1 V/ms, mux reading VREG
 * at most 0.13 V/us, slow against the 100 ns step, and 100 pA is a thousandth
 * of the smallest bias current.
 .option maxord=1 abstol=100p
+* The run starts with every node at 0 V (uic), an unpowered chip at the start of
+* the pad ramp. The operating point of an unpowered chip with vref at 0.6 V rests
+* on leakage alone, and at slow_cold gmin and source stepping fail on it.
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
 
@@ -26,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(atest) v(rst_n) v(vreg) i(vpad)
-tran 100n 1100u 0 100n
+tran 100n 1100u 0 100n uic
 wrdata por.dat v(atest) v(rst_n) v(vreg) i(vpad)
 .endc
 .end

@@ -4,6 +4,9 @@ ikaria startup: pad ramped from 0 V to {vdd} in 10 us in DC-force mode, reset re
 * at most 0.13 V/us, slow against the 100 ns step, and 100 pA is a thousandth
 * of the smallest bias current.
 .option maxord=1 abstol=100p
+* The run starts with every node at 0 V (uic), an unpowered chip at the start of
+* the pad ramp. The operating point of an unpowered chip with vref at 0.6 V rests
+* on leakage alone, and at slow_cold gmin and source stepping fail on it.
 .include bench/fixture/tester.spice
 .include circuit/ikaria.spice
 
@@ -25,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pad) v(rst_n) v(vreg) i(vpad)
-tran 10n 150u 0 100n
+tran 10n 150u 0 100n uic
 wrdata startup.dat v(pad) v(rst_n) v(vreg) i(vpad)
 .endc
 .end

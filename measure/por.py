@@ -4,6 +4,9 @@ from measure.data import MeasureError, emit, read_columns, run, run_dir
 from measure import waveform
 
 RAMP_START = 60e-6
+# well below the lowest release that a row allows (0.85 V), so the reset must
+# still be asserted when VREG first gets here
+POWER_UP_LEVEL = 0.5
 
 
 def reset_edges(time, rst_n, vreg, direction, after):
@@ -11,7 +14,17 @@ def reset_edges(time, rst_n, vreg, direction, after):
     return [edge for edge in waveform.crossings(time, rst_n - 0.5 * vreg, 0.0, direction) if edge > after]
 
 
+def require_asserted_at_power_up(time, rst_n, vreg):
+    """Fail a run whose reset is not asserted when VREG first reaches POWER_UP_LEVEL."""
+    reached = waveform.crossings(time, vreg, POWER_UP_LEVEL, +1)
+    if not reached:
+        raise MeasureError(f"VREG never rises through {POWER_UP_LEVEL} V")
+    if waveform.value_at(time, rst_n, reached[0]) > 0.5 * POWER_UP_LEVEL:
+        raise MeasureError(f"the reset is not asserted when VREG reaches {POWER_UP_LEVEL} V at power-up")
+
+
 def figures(time, atest, rst_n, vreg, ipad):
+    require_asserted_at_power_up(time, rst_n, vreg)
     falls = reset_edges(time, rst_n, vreg, -1, RAMP_START)
     if not falls:
         raise MeasureError("rst_n never falls on the down ramp")

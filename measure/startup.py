@@ -2,7 +2,7 @@
 
 from measure.data import MeasureError, emit, read_columns, run, run_dir
 from measure import waveform
-from measure.por import reset_edges
+from measure.por import require_asserted_at_power_up, reset_edges
 
 
 def figures(time, pad, rst_n, vreg, ipad):
@@ -12,6 +12,7 @@ def figures(time, pad, rst_n, vreg, ipad):
         raise MeasureError("the pad never reaches its supply")
     if rst_n[-1] < 0.5 * vreg[-1]:
         raise MeasureError("the reset is never released")
+    require_asserted_at_power_up(time, rst_n, vreg)
     rises = reset_edges(time, rst_n, vreg, +1, time[0])
     if not rises:
         raise MeasureError("rst_n has no rising edge")
