@@ -10,6 +10,8 @@ def figures(time, ipad, rst_n, vreg):
     if rst_n[-1] < 0.5 * vreg[-1]:
         raise MeasureError("the reset is still asserted, so the circuit is not in its idle state")
     start = time[-1] - WINDOW
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than its {1e6 * WINDOW:g} us window")
     half = time[-1] - WINDOW / 2
     return {
         "iq_ua": -1e6 * waveform.time_mean(time, ipad, start),

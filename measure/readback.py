@@ -13,6 +13,8 @@ def figures(time, atest, rfa, rfb, vrect, ipad, leg):
     port_name, side = LEGS[leg]
     port = rfa if port_name == "a" else rfb
     start = time[-1] - WINDOW
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than its {1e6 * WINDOW:g} us window")
     node = waveform.time_mean(time, port, start)
     read = waveform.time_mean(time, atest, start)
     reference = 0.0 if side == "lower" else waveform.time_mean(time, vrect, start)
