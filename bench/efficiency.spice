@@ -34,8 +34,9 @@ rload load 0 20k
 * were the model's rails on 20 kohm (0.579 and 0.811 V).
 *   -10 dBm 30.5 uA at 0.580 V: +0.178 uA against 28.8 uA
 *   -8 dBm 42.5 uA at 0.811 V: +0.217 uA against 40.6 uA
-.param irect_start = {pin_dbm < -9 ? 30.5u : (pin_dbm < -7 ? 42.5u : 57.5u)}
-.param vrect_start = {pin_dbm < -9 ? 0.580 : (pin_dbm < -7 ? 0.811 : 1.11)}
+.func irect_start(celsius) {pin_dbm < -9 ? 30.5u : (pin_dbm < -7 ? 42.5u : 57.5u)}
+.func vrect_start(celsius) {pin_dbm < -9 ? 0.580 : (pin_dbm < -7 ? 0.811 : 1.11)}
+.param settle_end = 1u
 .include bench/fixture/start.spice
 
 .control
@@ -43,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrect) i(vload)
-tran 50p 4u 2u 50p
+tran 50p 3u 1.9u 50p
 wrdata efficiency.dat v(vrect) i(vload)
 .endc
 .end

@@ -22,8 +22,16 @@ vrefs vref_src 0 dc {vref}
 rref vref_src vref 10k
 xtag vreg tag_load current=10u
 
-* start near the operating point
+* start near the operating point, then run until the settled check holds
+* Near -6 dBm the limiter's speed-up pair idles at a few nA, and its summing
+* node (usum) settles with a time constant near 1 us from where the operating
+* point left it, so those levels run longest. The pre-settle does not speed
+* that node up. The last 0.5 us is measured.
 .param start_dbm = {pin_dbm}
+.param run_stop = {pin_dbm > -9 && pin_dbm < -3 ? 2.5u : 1.8u}
+.param settle_end = {pin_dbm > -9 && pin_dbm < -3 ? 1u : 1.2u}
+.csparam stop_time = {run_stop}
+.csparam save_from = {run_stop - 0.6u}
 .include bench/fixture/start_table.spice
 .include bench/fixture/start.spice
 
@@ -32,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrect) v(vreg) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb) v(rst_n)
-tran 50p 2.5u 1u 50p
+tran 50p $&stop_time $&save_from 50p
 wrdata rf.dat v(vrect) v(vreg) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb) v(rst_n)
 .endc
 .end

@@ -26,6 +26,12 @@ xtag vreg tag_load current=10u
 
 * start settled at the first level
 .param start_dbm = {from_dbm}
+* run length: the rail settles within 2 us of a step up, and at -6 dBm the
+* limiter takes about 6 us to settle after a step down
+.csparam stop_time = {to_dbm > 0 ? 4u : 8u}
+
+* the pre-settle is gone when the step begins
+.param settle_end = {step_start}
 .include bench/fixture/start_table.spice
 .include bench/fixture/start.spice
 
@@ -34,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrect) v(vreg) v(rst_n) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
-tran 50p 8u 0 50p
+tran 50p $&stop_time 0 50p
 wrdata rf_power_step.dat v(vrect) v(vreg) v(rst_n) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
 .endc
 .end

@@ -25,12 +25,13 @@ xtag vreg tag_core
 * empty store: the rail and every node start at 0 V
 .ic v(vrect)=0 v(vreg)=0
 
+* 10 us: slow_cold releases at 8.6 us, and the last microsecond is judged
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrect) v(vreg) v(rst_n) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
-tran 50p 16u 0 50p
+tran 50p 10u 0 50p
 wrdata rf_start.dat v(vrect) v(vreg) v(rst_n) v(rfa) v(rfb) v(xdut.xbridge.xa) v(xdut.xbridge.xb)
 .endc
 .end

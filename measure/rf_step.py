@@ -5,7 +5,10 @@ the tag then starts."""
 from measure.data import MeasureError, emit, read_columns, run, run_dir
 from measure import settle, waveform
 from measure.por import reset_edges
-from measure.rf import SETTLED, TAG_LOAD, VREG_TARGET, device_stress
+from measure.rf import TAG_LOAD, VREG_TARGET, device_stress
+
+# cold_start_regulation judges the last microsecond of the start
+LAST = 1e-6
 
 
 def figures(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
@@ -27,7 +30,7 @@ def start_up(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
     rises = reset_edges(time, rst_n, vreg, +1, time[0])
     if not rises or not result["reset_released"]:
         raise MeasureError("the reset is not released by the end of the run")
-    last = time[-1] - SETTLED
+    last = time[-1] - LAST
     if rises[-1] > last:
         raise MeasureError("the reset is released inside the last microsecond, so VREG cannot be judged")
     result["release_us"] = 1e6 * rises[-1]

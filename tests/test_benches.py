@@ -12,7 +12,7 @@ def rf_waves(vreg_step=0.0, vrect_drift=0.0, vreg_drift=0.0):
     # drifts in V/us over the whole run
     vrect = 1.26 + 0.01 * carrier + vrect_drift * 1e6 * (time - 3e-6)
     # a 50 ns dip or bump centred in the measuring window, so it moves no slope
-    vreg = 1.0 + np.where((time > 3.475e-6) & (time < 3.525e-6), vreg_step, 0.0) + vreg_drift * 1e6 * (time - 3e-6)
+    vreg = 1.0 + np.where((time > 3.725e-6) & (time < 3.775e-6), vreg_step, 0.0) + vreg_drift * 1e6 * (time - 3e-6)
     rfa = 0.63 + 0.8 * carrier
     rfb = 0.63 - 0.8 * carrier
     xa = -0.1 * np.clip(carrier, 0, None)
@@ -32,6 +32,15 @@ def test_rf_known_answers():
     # M1 on rfa: its gate xa sits at -0.1 V while its source rfa peaks at 1.43 V
     assert result["stress_v"] == pytest.approx(1.53, abs=2e-3)
     assert result["reset_released"] == 1
+
+
+def test_rf_window_is_the_last_half_microsecond():
+    time, vrect, vreg, *rest = rf_waves()
+    # a 2 ns dip of 30 mV 0.6 us before the end lies outside the window, one 0.4 us before lies inside
+    outside = vreg - np.where((time > 3.399e-6) & (time < 3.401e-6), 0.03, 0.0)
+    inside = vreg - np.where((time > 3.599e-6) & (time < 3.601e-6), 0.03, 0.0)
+    assert rf.figures(time, vrect, outside, *rest)["vreg_error_mv"] == pytest.approx(0, abs=0.01)
+    assert rf.figures(time, vrect, inside, *rest)["vreg_error_mv"] == pytest.approx(30, abs=0.01)
 
 
 def test_rf_error_sign_either_way():

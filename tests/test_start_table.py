@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "bench" / "fixture" / "start_table.spice"
 EFFICIENCY = ROOT / "bench" / "efficiency.spice"
-CORNER_VDD = {"tt": 1.2, "slow_cold": 1.1, "fast_hot": 1.32}
+CORNER_CELSIUS = {"tt": 27, "slow_cold": -40, "fast_hot": 85}
+CONFIGS = [ROOT / "signoff" / "ikaria.limits.toml", ROOT / "crossings" / "ikaria.toml"]
+# the start rows are picked by temperature, which stands for the process too
+PROCESS_CELSIUS = {"tt": 27, "ss": -40, "ff": 85}
 SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 TOKEN = re.compile(r"\s*(?:(?P<number>\d+\.?\d*(?:e[-+]?\d+)?)(?P<scale>[munp](?![a-z]))?|(?P<name>[a-z_]\w*)|(?P<op>[-?:<>()]))")
 
@@ -80,25 +84,25 @@ class Expression:
 
 
 def parameters(path, **names):
-    """The start parameters of a deck, evaluated in order; a deck without both fails."""
+    """The start functions of a deck at the given names, celsius among them; a deck without both fails."""
     values = dict(names)
     for line in path.read_text().splitlines():
-        match = re.match(r"^\.param\s+(irect_start|vrect_start)\s*=\s*(?:\{(.*)\}|(\S+))\s*$", line.strip(),
+        match = re.match(r"^\.func\s+(irect_start|vrect_start)\s*\(\s*celsius\s*\)\s*\{(.*)\}\s*$", line.strip(),
                          re.IGNORECASE)
         if match:
-            values[match[1].lower()] = Expression(match[2] or match[3], values).value()
+            values[match[1].lower()] = Expression(match[2], values).value()
     if not {"irect_start", "vrect_start"} <= set(values):
         raise ValueError(f"{path} does not set both start parameters")
     return values
 
 
 def start(dbm, corner):
-    values = parameters(TABLE, start_dbm=dbm, vdd=CORNER_VDD[corner])
+    values = parameters(TABLE, start_dbm=dbm, celsius=CORNER_CELSIUS[corner])
     return values["irect_start"], values["vrect_start"]
 
 
 def efficiency_start(dbm):
-    values = parameters(EFFICIENCY, pin_dbm=dbm, vdd=1.2)
+    values = parameters(EFFICIENCY, pin_dbm=dbm, celsius=27)
     return values["irect_start"], values["vrect_start"]
 
 
@@ -116,7 +120,7 @@ def test_expression_of_known_answers():
 
 # starts that other benches rely on, which must not move
 
-@pytest.mark.parametrize("corner", CORNER_VDD)
+@pytest.mark.parametrize("corner", CORNER_CELSIUS)
 def test_starts_at_minus_6_and_from_0_dbm_up(corner):
     assert start(-6, corner) == pytest.approx((38e-6 if corner == "slow_cold" else 50e-6, 1.257))
     for dbm in (-2, -1, 0):
@@ -135,12 +139,30 @@ def test_efficiency_start_from_minus_6_dbm_up():
 # the weak levels have rows of their own
 
 def test_weak_levels_start_apart_from_minus_6_dbm():
-    for corner in CORNER_VDD:
+    for corner in CORNER_CELSIUS:
         assert start(-10, corner) != start(-6, corner)
     for dbm in (-8, -4):
         assert start(dbm, "tt") != start(-6, "tt")
-    assert len({start(-10, corner) for corner in CORNER_VDD}) == 3
+    assert len({start(-10, corner) for corner in CORNER_CELSIUS}) == 3
     assert len({efficiency_start(dbm) for dbm in (-10, -8, -6)}) == 3
     # a lower level starts on a lower rail
     assert start(-10, "tt")[1] < start(-8, "tt")[1] < start(-4, "tt")[1]
     assert efficiency_start(-10)[1] < efficiency_start(-8)[1] < efficiency_start(-6)[1]
+
+
+# every corner that runs the RF benches pairs its process with the temperature
+# that picks its rows
+
+@pytest.mark.parametrize("config", CONFIGS, ids=lambda path: path.parent.name)
+def test_each_corner_pairs_process_with_its_temperature(config):
+    corners = tomllib.loads(config.read_text())["corner"]
+    assert corners
+    for corner in corners:
+        assert PROCESS_CELSIUS[corner["process"]] == corner["temp"], corner["name"]
+
+
+def test_a_deck_without_start_functions_fails(tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text(".param irect_start = 1u\n.param vrect_start = 1.0\n")
+    with pytest.raises(ValueError):
+        parameters(deck, start_dbm=-6, celsius=27)
