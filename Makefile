@@ -80,7 +80,8 @@ signoff: deps layout extract logic
 
 test: unit signoff
 
-# each block's shortest bench once at the crossings of the ranges, outside CI
+# each block's shortest bench once at the crossings of the ranges, and the whole
+# circuit at -6 dBm, outside CI
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 CROSSING_BENCHES := startup por iq readback limiter_loop ldo_loop rf_step
 crossings: deps layout extract logic
@@ -89,7 +90,11 @@ crossings: deps layout extract logic
 		signoff sim crossings/ikaria.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 		grep -v "^row " build/crossings/$$bench.log; \
-	done; exit $$status
+	done; \
+	signoff sim crossings/ikaria.toml rf --at pin_dbm=-6 --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+		--out build/crossings/rf > build/crossings/rf.log 2>&1 || status=1; \
+	grep -v "^row " build/crossings/rf.log; \
+	exit $$status
 
 # datasheet curves at typical, outside CI: the model over the power sweep,
 # efficiency and rf on transistors over the same sweep, the reset ramp and both

@@ -1,9 +1,9 @@
 ikaria por: force pad ramped 1.3 V to 0.8 V and back at 1 V/ms, mux reading VREG
 * backward Euler (gear of order 1) and a current tolerance of 100 pA, kept from
-* the search for the stops at the reset's edge (doc/failures.md), and 100 pA is
-* a thousandth of the smallest bias current. The threshold ramps move the pad
-* 0.5 mV in a 500 ns step; against 100 ns steps the thresholds moved by
-* 0.02 mV (rise) and 0.06 mV (hysteresis) at typical.
+* the search for the stops at the reset's edge (doc/failures.md): the pad moves
+* at most 0.13 V/us, slow against the 100 ns step, and 100 pA is a thousandth
+* of the smallest bias current. A 500 ns step stopped one mismatch sample of 30
+* with "timestep too small" (doc/failures.md).
 .option maxord=1 abstol=100p
 * The run starts with every node at 0 V (uic), an unpowered chip at the start of
 * the pad ramp. The operating point of an unpowered chip with vref at 0.6 V rests
@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(atest) v(rst_n) v(vreg) i(vpad)
-tran 500n 1100u 0 500n uic
+tran 100n 1100u 0 100n uic
 wrdata por.dat v(atest) v(rst_n) v(vreg) i(vpad)
 .endc
 .end

@@ -332,10 +332,11 @@ findings are all that covers them.
      - fast_hot_low takes slow_cold's rows (at -10 dBm 278 mV from the
        settled rail), so rf and efficiency cannot run at the crossings.
      - low to medium
-     - Not done. Rows keyed on process and temperature.
-     - Open. bench/fixture/start_table.spice still keys on vdd, and
-       doc/crossings.md has no rf or efficiency run. Those runs at the
-       crossings (make crossings) will cover it.
+     - The start rows are picked by the circuit's temperature (the kit's
+       temper in the start source), and every corner of the signoff and
+       crossings configurations pairs its process with one temperature, which
+       tests/test_start_table.py holds them to.
+     - rf at -6 dBm at the four crossings (make crossings, doc/crossings.md).
    * - LR7. CI does not fit a 2-core machine
      - 291 CPU-minutes a run against 120 minutes of CI time.
      - high
@@ -345,9 +346,10 @@ findings are all that covers them.
    * - LR8. The LDO's output plates cannot be drawn
      - Four cap_cmim plates of 16,667 um2 against the 5,625 um2 of MIM.g.
      - medium
-     - Not done. Plates within MIM.g.
-     - Open. circuit/ldo.spice keeps the four 129.1 um plates, and the LDO is
-       not drawn, so no DRC sees them yet.
+     - Twelve plates of 74.48 um (5,547 um2 each, 99.99 pF in all from the
+       kit's cap_cmim model at typical).
+     - ldo_loop, iq, startup and readback at every corner in CI. The LDO is
+       not drawn yet, so no DRC sees the plates.
    * - LR9. An onset that falls with the shunt current
      - The clamp's slope is about 0.13 ohm (1.257 V at -6 dBm, 1.258 V at
        +10 dBm). An onset that falls 0.1 V over 8 mA adds -12.5 ohm, so the

@@ -6,8 +6,10 @@ antenna into a rail VRECT of 1.10 to 1.32 V on a 200 pF store, a shunt
 limiter clamps that rail near 1.26 V, an LDO regulates it to the 1.0 V tag
 supply VREG, and a power-on reset holds rst_n low until VREG is up. A
 wafer-sort tester drives it without RF through three test pins, a force pad on
-the rail and an analog test mux. Every block is a hand-written SPICE
-subcircuit on the kit's sg13_lv devices, resistors and capacitors.
+the rail and an analog test mux. Every analog block is a hand-written SPICE
+subcircuit on the kit's sg13_lv devices, resistors and capacitors; the
+test-mode decode is written in SystemVerilog and synthesised with Yosys into
+the kit's standard cells, whose transistor netlists every deck simulates.
 
 ```
              bench (outside the IP)                         ikaria

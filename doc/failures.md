@@ -494,3 +494,34 @@ source took only about half of the capacitance that the rail moves, and the
 time constant fell from about 7 us to 3.4 us rather than to a fifth. A level
 that is not settled now runs again from the rail and VREG at the end of the
 last run, up to four rounds, and -10 dBm settles in the second.
+
+## Short rf runs near -6 dBm not settled
+
+To bring CI within its CPU budget the rf runs were cut from 2.5 to 1.5 us
+with a 0.5 us measuring window. At 0 and +10 dBm the runs settled at typical
+and fast_hot, but at -6 dBm fast_hot (-0.46 uA of store current) and four of
+the eight mismatch samples at typical (up to +0.28 uA) failed the settled
+check, and so did slow_cold at 0 and +10 dBm (+0.21 and -0.24 uA). A run of
+sample 2 that saved every node showed why: between 1.2 and 2.5 us the
+limiter's summing node usum moved from 58.6 to 61.4 mV and was still moving,
+while the shunt gate moved by 0.1 mV. The speed-up pair idles at a few nA
+near -6 dBm, so that node settles with a time constant near 1 us from where
+the operating point left it, and a pre-settle that cancels the store does not
+speed it up. The rf runs now last 2.5 us from -8 to -4 dBm and 1.8 us
+elsewhere (pre-settle 1.2 us), and every run of the CI set settles. The same
+node is why a step down to -6 dBm takes about 6 us to settle.
+
+## Maximum step of 100 ps and 75 ps in the RF benches
+
+At a 100 ps maximum step the rf run at -6 dBm, typical, stopped at 0.25 us
+with "timestep too small" on the L-match node la. At 75 ps the runs finished
+in two thirds of the time, but stress_v moved by up to +3.2% (2.146 to
+2.215 V at slow_cold, +10 dBm) and the fast_hot run at +10 dBm no longer
+settled. Every RF bench keeps the 50 ps step.
+
+## Reset bench at a 500 ns step
+
+A 500 ns maximum step in the por bench cut each run from 18 to 7 s and moved
+the thresholds at typical by 0.02 mV (rise) and 0.06 mV (hysteresis), but
+mismatch sample 22 of 30 stopped at 524 us with "timestep too small" on rfb.
+The bench keeps its 100 ns step.
