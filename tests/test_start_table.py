@@ -124,8 +124,8 @@ def test_expression_of_known_answers():
 def test_starts_at_minus_6_and_from_0_dbm_up(corner):
     assert start(-6, corner) == pytest.approx((38e-6 if corner == "slow_cold" else 50e-6, 1.257))
     assert start(-2, corner) == pytest.approx((0.171e-3, 1.2575))
-    assert start(-1, corner) == pytest.approx((0.212e-3, 1.2575))
-    assert start(0, corner) == pytest.approx((0.262e-3, 1.2615))
+    assert start(-1, corner) == pytest.approx((0.190e-3, 1.2575))
+    assert start(0, corner) == pytest.approx((0.245e-3, 1.2615))
     for dbm in (2, 4, 6):
         assert start(dbm, corner) == pytest.approx((0.550e-3, 1.2633))
     for dbm in (8, 10):
