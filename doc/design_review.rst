@@ -243,8 +243,11 @@ findings are all that covers them.
    * - DR24. CPU time of the long runs
      - rf_start, the power steps and longer settling add long runs to CI.
      - low
-     - rf_start and rf_power_step run at typical and slow_cold only.
-     - The README's CI table. CI is still over its aim (LR7, LR13).
+     - rf_start runs at every corner for as long as each corner needs (7.5,
+       14 and 16 us), and rf_power_step at typical and slow_cold for 4 us up
+       and 8 us down. These rows start first in a whole run.
+     - The README's CI table and doc/ci_budget.md. CI is still over its aim
+       of 100 CPU-minutes (LR7, LR13).
    * - DR25. Port path outside limiter_loop
      - In scratch runs of the third port-side attempt a 0.5 dB carrier step
        at +10 dBm left the rail ringing at 4.8 MHz (fast_hot) and 7.3 MHz
@@ -340,9 +343,12 @@ findings are all that covers them.
    * - LR7. CI does not fit a 2-core machine
      - 291 CPU-minutes a run against 120 minutes of CI time.
      - high
-     - Not done. At most 160 CPU-minutes, no row dropped.
-     - Open: a timed clean-clone CI run with its CPU time. The README's CI
-       table gives wall times only.
+     - The bridge and limiter simulated with their fingers merged, RF runs
+       as long as their settled check needs and no longer, and the longest
+       rows first (doc/ci_budget.md). The clean-clone CI run takes about 125
+       CPU-minutes, within 160, with no row, corner or sample dropped.
+     - The README's CI table. The aim of 100 CPU-minutes stays open
+       (ci_cpu_minutes in signoff/pending).
    * - LR8. The LDO's output plates cannot be drawn
      - Four cap_cmim plates of 16,667 um2 against the 5,625 um2 of MIM.g.
      - medium
@@ -394,6 +400,6 @@ findings are all that covers them.
        six dip runs, three ride-through runs and longer starts add some 105
        to 135 CPU-minutes to a budget of 160.
      - high
-     - Not done. Today's content down to 100 CPU-minutes first, and each new
-       run priced before it is built.
-     - Open: the same timed CI run as LR7.
+     - Today's content is at about 125 CPU-minutes, not 100. The runs of the
+       reader-field rows are priced in doc/ci_budget.md.
+     - Open (ci_cpu_minutes in signoff/pending).
