@@ -18,3 +18,26 @@ def figures(output):
 def ramp(time, points):
     times, values = zip(*points)
     return np.interp(time, times, values)
+
+
+DAMAGES = ["letter", "nan", "inf", "short row", "long row", "empty"]
+
+
+def garble(path, damage, row, column=1):
+    """Spoil one row of a written data file in one of the DAMAGES ways, or cut it to its header."""
+    lines = path.read_text().splitlines()
+    words = lines[row].split()
+    if damage == "letter":
+        lines[row] = lines[row].replace("e-", "x-", 1)
+    elif damage in ("nan", "inf"):
+        words[column] = damage
+        lines[row] = " ".join(words)
+    elif damage == "short row":
+        lines[row] = " ".join(words[:-1])
+    elif damage == "long row":
+        lines[row] += " 1.0"
+    elif damage == "empty":
+        lines = lines[:1]
+    else:
+        raise ValueError(f"no such damage: {damage}")
+    path.write_text("\n".join(lines) + "\n")

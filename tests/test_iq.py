@@ -3,7 +3,7 @@ import pytest
 
 from measure import iq
 from measure.data import MeasureError
-from tests.benchdata import figures, ramp, write
+from tests.benchdata import figures, ramp, write, DAMAGES, garble
 
 
 def iq_waves(settled_ua=4.0, slope_ua=0.0, stop=100e-6, released=True):
@@ -68,20 +68,9 @@ def test_file_with_a_column_missing_fails(tmp_path):
         iq.main(["iq", str(tmp_path / "iq.dat")])
 
 
-@pytest.mark.parametrize("damage", ["letter", "nan", "short row", "empty"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     path = iq_file(tmp_path / "iq.dat", iq_waves())
-    lines = path.read_text().splitlines()
-    if damage == "letter":
-        lines[9500] = lines[9500].replace("e-", "x-", 1)
-    elif damage == "nan":
-        words = lines[9500].split()
-        words[1] = "nan"
-        lines[9500] = " ".join(words)
-    elif damage == "short row":
-        lines[9500] = " ".join(lines[9500].split()[:-1])
-    else:
-        lines = lines[:1]
-    path.write_text("\n".join(lines) + "\n")
+    garble(path, damage, 9500, 1)
     with pytest.raises(MeasureError):
         iq.main(["iq", str(path)])

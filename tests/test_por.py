@@ -3,7 +3,7 @@ import pytest
 
 from measure import por
 from measure.data import MeasureError
-from tests.benchdata import figures, ramp, write
+from tests.benchdata import figures, ramp, write, DAMAGES, garble
 
 PAD = [(0, 0), (10e-6, 1.3), (60e-6, 1.3), (560e-6, 0.8), (1060e-6, 1.3), (1100e-6, 1.3)]
 
@@ -96,20 +96,9 @@ def test_file_with_a_column_missing_fails(tmp_path):
         por.main(["por", str(tmp_path / "por.dat")])
 
 
-@pytest.mark.parametrize("damage", ["letter", "nan", "short row", "empty"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     path = por_file(tmp_path / "por.dat", por_waves())
-    lines = path.read_text().splitlines()
-    if damage == "letter":
-        lines[9000] = lines[9000].replace("e-", "x-", 1)
-    elif damage == "nan":
-        words = lines[9000].split()
-        words[2] = "nan"
-        lines[9000] = " ".join(words)
-    elif damage == "short row":
-        lines[9000] = " ".join(lines[9000].split()[:-1])
-    else:
-        lines = lines[:1]
-    path.write_text("\n".join(lines) + "\n")
+    garble(path, damage, 9000, 2)
     with pytest.raises(MeasureError):
         por.main(["por", str(path)])

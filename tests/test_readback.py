@@ -3,7 +3,7 @@ import pytest
 
 from measure import readback
 from measure.data import MeasureError
-from tests.benchdata import figures, write
+from tests.benchdata import figures, write, DAMAGES, garble
 
 VRECT = 1.2
 # each leg forces its port away from a different value, so a swapped port or side is caught
@@ -92,21 +92,10 @@ def test_file_with_a_column_missing_fails(tmp_path, monkeypatch):
         readback.main(["readback", str(tmp_path / "readback.dat")])
 
 
-@pytest.mark.parametrize("damage", ["letter", "nan", "short row", "empty"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, monkeypatch, damage):
     monkeypatch.setenv("SIGNOFF_LEG", "1")
     path = readback_file(tmp_path / "readback.dat", readback_waves(1))
-    lines = path.read_text().splitlines()
-    if damage == "letter":
-        lines[5500] = lines[5500].replace("e-", "x-", 1)
-    elif damage == "nan":
-        words = lines[5500].split()
-        words[2] = "nan"
-        lines[5500] = " ".join(words)
-    elif damage == "short row":
-        lines[5500] = " ".join(lines[5500].split()[:-1])
-    else:
-        lines = lines[:1]
-    path.write_text("\n".join(lines) + "\n")
+    garble(path, damage, 5500, 2)
     with pytest.raises(MeasureError):
         readback.main(["readback", str(path)])

@@ -3,7 +3,7 @@ import pytest
 
 from measure import startup
 from measure.data import MeasureError
-from tests.benchdata import figures, ramp, write
+from tests.benchdata import figures, ramp, write, DAMAGES, garble
 
 
 def startup_waves(released=((34e-6, 150e-6),), supply=1.2, stop=150e-6):
@@ -94,20 +94,9 @@ def test_file_with_a_column_missing_fails(tmp_path):
         startup.main(["startup", str(tmp_path / "startup.dat")])
 
 
-@pytest.mark.parametrize("damage", ["letter", "inf", "long row", "empty"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     path = startup_file(tmp_path / "startup.dat", startup_waves())
-    lines = path.read_text().splitlines()
-    if damage == "letter":
-        lines[2000] = lines[2000].replace("e-", "x-", 1)
-    elif damage == "inf":
-        words = lines[2000].split()
-        words[3] = "inf"
-        lines[2000] = " ".join(words)
-    elif damage == "long row":
-        lines[2000] += " 1.0"
-    else:
-        lines = lines[:1]
-    path.write_text("\n".join(lines) + "\n")
+    garble(path, damage, 2000, 3)
     with pytest.raises(MeasureError):
         startup.main(["startup", str(path)])
