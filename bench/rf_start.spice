@@ -33,13 +33,14 @@ set num_threads=1
 * fast_hot releases at 4.5 us and VREG stays within 0.5 mV of its final value
 * from 5.5 us. Typical releases at 7.5 us and VREG recovers with a time
 * constant near 1.5 us (still 1.2 uA of capacitor current at 10 us).
-* slow_cold releases at 8.6 us, VREG overshoots to 1.008 V and dips to 0.93 V
-* by 10 us, and is settled by 16 us.
+* slow_cold releases at 9.0 us, VREG overshoots to 1.008 V and dips to 0.93 V
+* by 10 us, and its capacitor current falls to 0.35 uA at 15 us and 0.18 uA at
+* 16 us against the 0.2 uA that the settled check allows.
 if $temp > 50
   let stop_time = 7.5u
 else
   if $temp < 0
-    let stop_time = 16u
+    let stop_time = 17u
   else
     let stop_time = 14u
   end

@@ -244,7 +244,7 @@ findings are all that covers them.
      - rf_start, the power steps and longer settling add long runs to CI.
      - low
      - rf_start runs at every corner for as long as each corner needs (7.5,
-       14 and 16 us), and rf_power_step at typical and slow_cold for 4 us up
+       14 and 17 us), and rf_power_step at typical and slow_cold for 4 us up
        and 8 us down. These rows start first in a whole run.
      - The README's CI table and doc/ci_budget.md. CI is still over its aim
        of 100 CPU-minutes (LR7, LR13).

@@ -26,7 +26,8 @@ runs or ngspice runs of a deck that signoff had written, on 2026-12-26.
 | rf runs of 2.5 us from -8 to -4 dBm and 1.8 us elsewhere, last 0.5 us measured | rf, every CI run | 2.5 us, last 1 us | 0.84 times the carrier time, every run settled (worst 0.15 uA against 0.2 uA) | yes |
 | start rows for -1 and 0 dBm from the drift of 1.8 us runs | rf, three corners | -1 dBm not settled (+0.30 uA) | +0.09 uA at worst | yes |
 | rf_power_step of 5 us | rf_power_step, tt and slow_cold | 8 us | steps up settled, steps down not (+1.41 uA at slow_cold) | up 4 us, down 8 us |
-| rf_start of 10 us | rf_start at three corners | 16 us | releases at 4.5 to 8.6 us, so the last microsecond lies after every release | yes |
+| rf_start of 10 us | rf_start at three corners | 16 us | fast_hot settled; typical (+1.16 uA) and slow_cold (-9.8 uA) not, because VREG recovers for several microseconds after the release | no |
+| rf_start as long as each corner needs, picked by the temperature in the deck | rf_start at three corners | 16 us | 7.5 us at fast_hot, 14 us at typical (0.04 uA), 17 us at slow_cold (0.18 uA at 16 us) | yes |
 | efficiency of 3 us | efficiency, tt, -6 dBm | 4 us | 24.567% against 24.58%, settled (0.20 uA against 1.1 uA) | yes |
 | por at a 500 ns step | por, tt and 30 samples | 100 ns, 18 s a run | 7 s a run, thresholds moved by 0.06 mV, but sample 22 stopped with "timestep too small" | no |
 
