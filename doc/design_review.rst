@@ -345,7 +345,7 @@ findings are all that covers them.
      - high
      - The bridge and limiter simulated with their fingers merged, RF runs
        as long as their settled check needs and no longer, and the longest
-       rows first (doc/ci_budget.md). The clean-clone CI run takes about 125
+       rows first (doc/ci_budget.md). The clean-clone CI run takes 128
        CPU-minutes, within 160, with no row, corner or sample dropped.
      - The README's CI table. The aim of 100 CPU-minutes stays open
        (ci_cpu_minutes in signoff/pending).
@@ -400,6 +400,6 @@ findings are all that covers them.
        six dip runs, three ride-through runs and longer starts add some 105
        to 135 CPU-minutes to a budget of 160.
      - high
-     - Today's content is at about 125 CPU-minutes, not 100. The runs of the
+     - Today's content is at 128 CPU-minutes, not 100. The runs of the
        reader-field rows are priced in doc/ci_budget.md.
      - Open (ci_cpu_minutes in signoff/pending).

@@ -33,36 +33,36 @@ of the rail.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-25 (`.ci/run`
-with an empty HOME on tree 12e2f82, build folder
+The figures below come from the clean-clone CI run of 2026-12-26 (`.ci/run`
+with an empty HOME on tree 5ab4c9b, build folder
 `build/signoff/ikaria/spec/BENCH/RUN`), with the bridge and limiter drawn and
-extracted (capacitance only) and the other blocks as schematics with
-estimated wire loads. The run column names the bench, corner and parameters
-of the worst value. Rows marked (own) are the project's own, and the rows in
-bold stay unmet and out of reach after three recorded attempts each
-(doc/attempts/), listed in `signoff/pending`.
+extracted by Magic (capacitance only, each device's fingers merged by
+layout/merge_fingers.py) and the other blocks as schematics with estimated
+wire loads. The run column names the bench, corner and parameters of the
+worst value. Rows marked (own) are the project's own, and the rows in bold
+stay unmet and are listed in `signoff/pending`.
 
 | row | limit | worst figure | run | from |
 |---|---|---|---|---|
-| main_typical | at most 50 mV | 0.556 mV | rf, tt, 0 dBm | extracted core |
-| main_corners | at most 50 mV | 1.06 mV | rf, fast_hot, 0 dBm | extracted core |
-| regulation | at most 50 mV | 1.22 mV (1.11 mV at +10 dBm, fast_hot) | rf, fast_hot, -6 dBm | extracted core |
-| regulation_mismatch | at most 50 mV | 2.09 mV | rf, tt, -6 dBm, sample 6 of 8 | extracted core |
+| main_typical | at most 50 mV | 0.534 mV | rf, tt, 0 dBm | extracted core |
+| main_corners | at most 50 mV | 1.05 mV | rf, fast_hot, 0 dBm | extracted core |
+| regulation | at most 50 mV | 1.14 mV (1.11 mV at +10 dBm, fast_hot) | rf, fast_hot, -6 dBm | extracted core |
+| regulation_mismatch | at most 50 mV | 2.50 mV | rf, tt, -6 dBm, sample 4 of 8 | extracted core |
 | clamp | at most 1.32 V | 1.261 V | rf, slow_cold, +10 dBm | extracted core |
-| clamp_mismatch | at most 1.32 V | 1.261 V | rf, tt, +10 dBm, sample 3 of 8 | extracted core |
+| clamp_mismatch | at most 1.32 V | 1.268 V | rf, tt, +10 dBm, sample 7 of 8 | extracted core |
 | limiter_phase_margin | at least 45 deg | 54.4 deg | limiter_loop, fast_hot, 10 uA | extracted limiter |
 | efficiency | at least 15 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
 | efficiency_stretch | at least 20 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
 | ldo_phase_margin | at least 45 deg | 78.1 deg | ldo_loop, fast_hot, no extra load | schematic |
 | reset_rise | 0.85 to 0.95 V | 0.900 to 0.901 V | por, all three corners | schematic |
 | reset_hysteresis | at least 40 mV | 63.4 mV | por, fast_hot | schematic |
-| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.907 V, all 30 samples | por, tt, 30 samples | schematic |
-| reset_hysteresis_mismatch | at least 40 mV | 62.5 mV, all 30 samples | por, tt, sample 8 | schematic |
-| startup | at most 100 us | 2.59 us | startup, slow_cold | schematic |
+| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.904 V, all 30 samples | por, tt, 30 samples | schematic |
+| reset_hysteresis_mismatch | at least 40 mV | 63.1 mV, all 30 samples | por, tt, sample 9 | schematic |
+| startup | at most 100 us | 1.79 us | startup, slow_cold | schematic |
 | quiescent | at most 8 uA | 3.97 uA | iq, tt | schematic |
 | readback | at most 20 mV | 1.49 mV | readback, tt, leg 2 | schematic |
 | regulation_model | at most 50 mV | 0.608 mV | model, fast_hot | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
-| model_agreement | at most 40 mV | 1.45 mV | model_agreement, fast_hot | model against the extracted core at -6, -1 and +4 dBm |
+| model_agreement | at most 40 mV | 1.33 mV | model_agreement, fast_hot | model against the extracted core at -6, -1 and +4 dBm |
 | logic_bench | 0 mismatches | 0 | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
 | flow_violations | 0 | 0 | flow | stock flow |
@@ -70,28 +70,41 @@ bold stay unmet and out of reach after three recorded attempts each
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 4.338 ns, 4.136 ns | flow | stock flow, 5% derate |
 | carrier_step (own) | at most 1.32 V | 1.311 V | rf_step, fast_hot | extracted core |
 | carrier_step_rail (own) | at least 1.10 V | 1.257 V | rf_step, slow_cold | extracted core |
-| cold_start_release (own) | at most 100 us | 8.56 us (7.45 us at tt) | rf_start, slow_cold | extracted core |
-| cold_start_regulation (own) | at most 50 mV | 2.51 mV | rf_start, slow_cold | extracted core |
+| cold_start_release (own) | at most 100 us | 8.99 us (7.45 us at tt, 4.52 us at fast_hot) | rf_start, slow_cold | extracted core |
+| cold_start_regulation (own) | at most 50 mV | 1.97 mV (1.20 mV at tt, 1.33 mV at fast_hot) | rf_start, slow_cold | extracted core |
 | power_step_up (own) | at most 50 mV | 9.66 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
 | power_step_up_clamp (own) | at most 1.32 V | 1.309 V | rf_power_step, slow_cold, +10 dBm | extracted core |
 | power_step_down (own) | at most 50 mV | 8.62 mV | rf_power_step, slow_cold, -6 dBm | extracted core |
 | power_step_down_clamp (own) | at most 1.32 V | 1.271 V | rf_power_step, tt, -6 dBm | extracted core |
-| **device_stress (own)** | at most 1.5 V | **2.148 V, unmet** (2.047 V at tt, 1.930 V at fast_hot) | rf, slow_cold, +10 dBm | extracted core |
+| **device_stress (own)** | at most 1.5 V | **2.146 V, unmet** (2.047 V at tt, 1.931 V at fast_hot) | rf, slow_cold, +10 dBm | extracted core |
 | **port_limiting_tt (own)** | at most 1.764 V (the -6 dBm figure) | **2.047 V, unmet** | rf, tt, +10 dBm | extracted core |
-| **port_limiting_slow_cold (own)** | at most 1.863 V (the -6 dBm figure) | **2.148 V, unmet** | rf, slow_cold, +10 dBm | extracted core |
-| **port_limiting_fast_hot (own)** | at most 1.675 V (the -6 dBm figure) | **1.930 V, unmet** | rf, fast_hot, +10 dBm | extracted core |
-| **carrier_step_vreg (own)** | at most 1.05 V | **1.230 V, unmet** (1.132 V at tt, 1.055 V at fast_hot) | rf_step, slow_cold | extracted core |
-| **cold_start_clamp (own)** | at most 1.32 V | **1.358 V, unmet** (1.314 V at tt, met) | rf_start, slow_cold | extracted core |
-| sensitivity (stretch, gates nothing) | at most 50 mV | 266 mV, missed (95.5 mV at tt, 5.53 mV at fast_hot) | rf, slow_cold, -10 dBm | extracted core |
+| **port_limiting_slow_cold (own)** | at most 1.862 V (the -6 dBm figure) | **2.146 V, unmet** | rf, slow_cold, +10 dBm | extracted core |
+| **port_limiting_fast_hot (own)** | at most 1.674 V (the -6 dBm figure) | **1.931 V, unmet** | rf, fast_hot, +10 dBm | extracted core |
+| **carrier_step_vreg (own)** | at most 1.05 V | **1.151 V, unmet** (1.132 V at tt, 1.055 V at fast_hot) | rf_step, slow_cold | extracted core |
+| **cold_start_clamp (own)** | at most 1.32 V | **1.345 V, unmet** (1.314 V at tt and 1.301 V at fast_hot, met) | rf_start, slow_cold | extracted core |
+| sensitivity (stretch, gates nothing) | at most 50 mV | 266 mV, missed (95.4 mV at tt, 5.50 mV at fast_hot) | rf, slow_cold, -10 dBm | extracted core |
 
 In that run every other row was met, all three planted faults of
 signoff/ikaria.toml were caught (por hysteresis tap, test-mode leg codes,
 LDO divider segment), and the run ended SIGNOFF OPEN, with only the six rows
-above in signoff/pending. signoff/bridge.toml and signoff/limiter.toml ended
-SIGNOFF PASS in the same run, the bridge's layout fault caught.
+above and the CI budget in signoff/pending. signoff/bridge.toml and
+signoff/limiter.toml ended SIGNOFF PASS in the same run, the bridge's layout
+fault caught. device_stress, carrier_step_vreg and cold_start_clamp hold three
+recorded attempts each (doc/attempts/). The port_limiting rows share
+device_stress's attempts, whose best met two of their three bounds and was
+stopped for its loop, so they are not marked out of reach.
+
+Against the CI run of 2026-12-25 (tree 12e2f82) the start-up figures at
+slow_cold moved: carrier_step_vreg from 1.230 to 1.151 V, cold_start_clamp
+from 1.358 to 1.345 V and the release from 8.56 to 8.99 us. An rf_step run at
+slow_cold on this tree with the LDO's earlier four 129.1 um plates in place of
+today's twelve (signoff sim, 2026-12-26) gave 1.220 V, so the move comes with
+the new plates, although their capacitance differs by about 0.1 pF. At
+slow_cold VREG still follows the rail at the end of the 2 us step, and its
+peak depends on when the LDO's amplifier takes hold, which small changes move.
 
 The six unmet rows come in three groups. Each port of the bridge peaks at the
-rail plus the upper leg's drop, so the bridge devices see 1.68 to 1.86 V at
+rail plus the upper leg's drop, so the bridge devices see 1.67 to 1.86 V at
 -6 dBm and 1.93 to 2.15 V at +10 dBm against the 1.5 V rating of the lv
 devices. 1.5 V would need both legs under 0.25 V at their peaks, and the three
 attempts at port-side limiting (doc/attempts/device_stress.md), the most it
@@ -113,19 +126,18 @@ with 50 fF of wiring; the drawn limiter covers 9,533 um2. `signoff run
 --release` ended SIGNOFF PASS on both (2026-12-25, tree 0635ba5, which
 differs from the CI run's tree in documents only).
 
-`signoff run --release signoff/ikaria.toml` (2026-12-25, tree c45a8b6, again
-differing from the CI run's tree in documents only, 41 minutes of spec check) ended SIGNOFF OPEN, not signed off, with exactly
-the figures of the CI run: 33 of 39 rows met, the six rows above unmet and
-standing in signoff/pending as out of reach, and all three faults caught. So
-no release of the whole circuit is cut while those rows stand.
+`signoff run --release signoff/ikaria.toml` was last run on 2026-12-25 (tree
+c45a8b6), when the port_limiting rows were still marked out of reach, and
+ended SIGNOFF OPEN, not signed off. It was not run again. Those rows are now
+unmet without such a mark, so they stop a release of the whole circuit until
+they are met or hold attempts that show them out of reach.
 
-Other figures: the match puts 47% of the available power into the chip at
--6 dBm (from the chip's admittance in the efficiency run); efficiency read
-24.39% at a 50 ps step and 24.34% at 25 ps (scratch efficiency runs at typical
-before the new LDO and limiter). The datasheet's curves from -10 to +10 dBm,
-with the model's, are in doc/datasheet.md; efficiency peaks at 24.6% near
--6 dBm and is already 16.6% at -10 dBm. The crossings of the ranges are in
-doc/crossings.md.
+Other figures: efficiency read 24.567% at the bench's 50 ps step and 24.515%
+at 25 ps (the CI run's efficiency deck run again by ngspice with the step
+halved, tree e969835). The datasheet's curves from -10 to +10 dBm, with the
+model's, are in doc/datasheet.md; in its run of 2026-12-25 efficiency peaked
+at 24.6% near -6 dBm and was already 16.6% at -10 dBm. The crossings of the
+ranges are in doc/crossings.md.
 
 ## Set-up and use
 
@@ -136,37 +148,55 @@ everything that failed is listed in `signoff/pending`. The measurement scripts
 need numpy and scipy, and the tests pytest; both commands below install them
 from PyPI first.
 
-    make demo    # the whole circuit at typical, 0 dBm: prints VRECT, VREG and the reset state
+    make demo    # the whole circuit at typical, 0 dBm: prints its figures and where its waveforms are
     make test    # unit tests of the measurements, then signoff run on every configuration
 
-`.ci/run` calls `make test`, which first writes the drawn blocks' GDS to
+Both work from a fresh clone with an empty HOME; the demo takes about a
+minute and a half. `.ci/run` installs any missing Debian tool it uses, sets an
+empty HOME and calls `make test`, which first writes the drawn blocks' GDS to
 build/layout (`make layout`, KLayout with the kit's PCells; the GDS is never
-committed). `make crossings` runs each block's shortest bench at the
-crossings of the ranges, outside CI (doc/crossings.md). `make datasheet` runs the datasheet's
-sweeps outside CI and draws the plots in doc/plots (doc/datasheet.md); one
-run took 74 minutes on two cores.
+committed) and their extracted netlists to build/merged (`make extract`:
+Magic's extraction through `signoff extract`, with each device's fingers
+merged by layout/merge_fingers.py). `make crossings` runs each block's
+shortest bench, and the whole circuit at -6 dBm, at the crossings of the
+ranges, outside CI (doc/crossings.md). `make datasheet` runs the datasheet's
+sweeps outside CI and draws the plots in doc/plots (doc/datasheet.md); its
+run of 2026-12-25 took 74 minutes on two cores.
 
-Wall time of single runs inside the CI run of 2026-12-25 (ngspice, one
-thread a run, 8 cores shared by up to fourteen runs at once):
+## CI time
 
-| bench | simulated | wall time |
-|---|---|---|
-| rf | 2.5 us | 6 to 8 min |
-| rf_step | 2 us | 4 to 5 min |
-| rf_power_step | 8 us | 11 to 13 min |
-| rf_start | 16 us | 22 to 23 min |
-| efficiency | 4 us | 9 min |
-| por, startup, iq, readback, loops | DC force or .ac | seconds to half a minute |
+`.ci/run` on a clean clone with an empty HOME (`time bash .ci/run`, tree
+5ab4c9b, 2026-12-26, 8 cores and no other work on the machine; later commits
+change documents and the reasons in signoff/pending only) passed in
+21 min 37 s of wall time and 128.3 CPU-minutes (user plus sys): unit tests
+349 passed, then signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml
+SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS. That is within the hard
+bound of 160 CPU-minutes but over the aims of 100 CPU-minutes and 20 minutes,
+which stand in signoff/pending (ci_cpu_minutes). doc/ci_budget.md gives what
+was measured to get here and the price of the reader-field runs.
 
-The clean-clone CI run of 2026-12-25 (`.ci/run`, empty HOME, tree 12e2f82)
-passed in 3052 s, about 51 minutes: unit tests 225 passed, then
-signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml SIGNOFF OPEN (47
-minutes of spec check) and signoff/limiter.toml SIGNOFF PASS. That is longer
-than the 30 minutes that CI aims at: the rf_start runs only begin about 14
-minutes into the spec check, once most rf runs are under way, and each takes
-over 20 minutes. `make datasheet` exits non-zero because `signoff sim` judges
-every row at every level of its sweep (efficiency at +10 dBm against the
--6 dBm row, for example); every run of its last make printed its figures.
+Each bench of signoff/ikaria.toml in that run, from the times of its run
+folders. Every ngspice run is one thread and no more runs than cores ran at
+once, so a run's wall time is close to its CPU time.
+
+| bench | runs | CPU-minutes | longest run (wall) | carrier simulated | CPU-seconds a simulated microsecond |
+|---|---|---|---|---|---|
+| rf | 28 | 44.8 | 2.3 min (tt, -6 dBm, sample 7) | 58.1 us (2.5 us near -6 dBm, 1.8 us elsewhere) | 46 |
+| rf_start | 3 | 26.7 | 11.8 min (slow_cold) | 38.5 us (7.5, 14 and 17 us) | 42 |
+| rf_power_step | 4 | 17.8 | 5.9 min (slow_cold, down to -6 dBm) | 24 us (4 us up, 8 us down) | 45 |
+| model_agreement | 3 | 14.2 | 4.8 min (fast_hot) | 18.3 us, with the model's block runs and fit | 47 at most |
+| por | 33 | 8.4 | 0.3 min | 1.1 ms of pad ramp at a 100 ns step | |
+| rf_step | 3 | 4.8 | 1.6 min (slow_cold) | 6 us | 48 |
+| efficiency | 1 | 2.1 | 2.1 min | 3 us | 42 |
+| model | 3 | 0.7 | 0.3 min (slow_cold) | block runs, fit and model runs | |
+| flow | 1 | 0.7 | 0.7 min | | |
+| limiter_loop, ldo_loop, readback, startup, iq, logic | 35 | 1.3 | 0.1 min | | |
+| all benches | 114 | 121.4 | | | |
+
+The rest (signoff/bridge.toml and signoff/limiter.toml, the unit tests, the
+builds, DRC, LVS, extraction and the planted faults) took the remaining
+6.9 CPU-minutes. The runs near -6 dBm are the longest of the rf bench,
+because the limiter settles slowly there (doc/failures.md).
 
 ## Layout of the project
 
@@ -176,10 +206,10 @@ every row at every level of its sweep (efficiency at +10 dBm against the
 | rtl/ | testmode.sv, the test-mode decode, and netlist.py, which synthesises it with Yosys into the kit's cells and writes the SPICE netlist that every deck simulates (build/logic/testmode.spice, `make logic`) |
 | model/ | ikaria.va, the Verilog-A model of the front end (legs by their I-V law, ports and store by their capacitance, the limiter by its clamp law, the LDO by its set point and dropout), fit.py, which fits its parameters to block runs with numpy and scipy, and bench.py, the command of the model benches; bench/model/ holds the block decks |
 | flow/ | the kit's stock OpenROAD flow on the decode (run.py, config.mk, testmode.sdc with a virtual clock and a 5% derate); the flow's `make lvs` fails as installed and is left out |
-| layout/ | bridge.py and limiter.py, which place the kit's PCells and draw the wiring of the two drawn blocks, and rules.py, our own check of the kit's LU.b and wide-metal spacing rules |
+| layout/ | bridge.py and limiter.py, which place the kit's PCells and draw the wiring of the two drawn blocks, rules.py, our own check of the kit's LU.b and wide-metal spacing rules, and merge_fingers.py, which merges the parallel fingers of Magic's extraction into one device each for the simulations |
 | bench/ | plain ngspice decks, one for each bench; bench/fixture/ holds the antenna source and L-match, the settled start of the RF benches, and the tester's inputs, drivers and tag loads |
 | measure/ | the post scripts that read each deck's waveforms and print its figures |
 | tests/ | tests of the measurements on waveforms with known answers; tests/logic/ holds the self-checking logic bench and the reset run; tests/faults/ holds the planted faults |
 | signoff/ | ikaria.toml (cells, benches, own rows, faults), the locked ikaria.limits.toml, bridge.toml and limiter.toml (the drawn blocks alone), and pending, the list of what is not met or not built |
 | crossings/ | ikaria.toml, the whole configuration with the four crossing corners added, for `make crossings` |
-| doc/ | datasheet.md, design_review.rst (faults found in the plan and what covers them), failures.md (design failures, cause and fix), crossings.md (the crossings run), attempts/ (the analysis and attempt records of rows out of reach) |
+| doc/ | datasheet.md, design_review.rst (faults found in the plan and the landed tree, and what covers them), failures.md (design failures, cause and fix), crossings.md (the crossings run), ci_budget.md (what CI's CPU time goes into, the candidates measured, and the price of new runs), attempts/ (the analysis and attempt records of the unmet rows) |

@@ -7,8 +7,9 @@ transistors (117 in the analog blocks, 40 in the decode's standard cells). A
 perf profile of the rf deck at typical, -6 dBm, put 60% of the time in the PSP
 model's evaluation and another 18% in the maths library that it calls, so the
 cost of a run is close to proportional to the carrier time it simulates. On
-this machine that is 44 to 48 CPU-seconds a simulated microsecond with two to
-six runs at once, and about 60 with eight runs on the eight cores, as in CI.
+this machine that is 42 to 48 CPU-seconds a simulated microsecond in the
+clean-clone CI run (README), and up to about 60 when more runs than cores
+share the machine.
 
 ## Candidates
 
@@ -27,7 +28,7 @@ runs or ngspice runs of a deck that signoff had written, on 2026-12-26.
 | start rows for -1 and 0 dBm from the drift of 1.8 us runs | rf, three corners | -1 dBm not settled (+0.30 uA) | +0.09 uA at worst | yes |
 | rf_power_step of 5 us | rf_power_step, tt and slow_cold | 8 us | steps up settled, steps down not (+1.41 uA at slow_cold) | up 4 us, down 8 us |
 | rf_start of 10 us | rf_start at three corners | 16 us | fast_hot settled; typical (+1.16 uA) and slow_cold (-9.8 uA) not, because VREG recovers for several microseconds after the release | no |
-| rf_start as long as each corner needs, picked by the temperature in the deck | rf_start at three corners | 16 us | 7.5 us at fast_hot, 14 us at typical (0.04 uA), 17 us at slow_cold (0.18 uA at 16 us) | yes |
+| rf_start as long as each corner needs, picked by the temperature in the deck | rf_start at three corners | 16 us | 7.5 us at fast_hot (0.04 uA of VREG capacitor current), 14 us at typical (0.04 uA), 17 us at slow_cold (0.18 uA at 16 us, 0.09 uA at 17 us) | yes |
 | efficiency of 3 us | efficiency, tt, -6 dBm | 4 us | 24.567% against 24.58%, settled (0.20 uA against 1.1 uA) | yes |
 | por at a 500 ns step | por, tt and 30 samples | 100 ns, 18 s a run | 7 s a run, thresholds moved by 0.06 mV, but sample 22 stopped with "timestep too small" | no |
 
@@ -46,23 +47,23 @@ device as for the schematic's multi-finger one.
 
 ## Price of the reader-field runs
 
-The runs that the reader-field work adds are priced here at 52 CPU-seconds a
+The runs that the reader-field work adds are priced here at 46 CPU-seconds a
 simulated microsecond of carrier, the mean of the rf runs in the clean-clone
 CI run (README), before any of them is built.
 
 | run | corners and levels | carrier simulated | CPU-minutes |
 |---|---|---|---|
-| rf_dip: settled lead-in of 1.8 us, 0.2 us fall, 3.3 us low at 90% depth, 0.2 us rise, 2 us to settle, 0.5 us measured | 0 and +10 dBm at three corners, 6 runs | 8 us a run, 48 us | 42 |
-| rf_step with 8 mismatch samples at fast_hot | +10 dBm | 2 us a run, 16 us | 14 |
-| rf_ride_through: lead-in of 2.5 us at -6 dBm, 13.125 us with no carrier, 4 us of recovery | three corners | 6.5 us at a 50 ps step a run if the step may grow while the carrier is off, 20 us | 17 |
-| rf_start on a store of about 700 pF, release near 20 us at slow_cold | three corners | about 12, 24 and 30 us, 29 us more than today | 25 |
+| rf_dip: settled lead-in of 1.8 us, 0.2 us fall, 3.3 us low at 90% depth, 0.2 us rise, 2 us to settle, 0.5 us measured | 0 and +10 dBm at three corners, 6 runs | 8 us a run, 48 us | 37 |
+| rf_step with 8 mismatch samples at fast_hot | +10 dBm | 2 us a run, 16 us | 12 |
+| rf_ride_through: lead-in of 2.5 us at -6 dBm, 13.125 us with no carrier, 4 us of recovery | three corners | 6.5 us at a 50 ps step a run if the step may grow while the carrier is off, 20 us | 15 |
+| rf_start on a store of about 700 pF, release near 20 us at slow_cold | three corners | about 12, 24 and 31 us, 29 us more than today | 22 |
 | device_stress_low and device_soa | -6 and +10 dBm | none: rf, rf_step, rf_power_step, rf_start and rf_dip print the figures | 0 |
 
-That is about 98 CPU-minutes on top of today's 125, more than the hard bound
+That is about 86 CPU-minutes on top of today's 128, more than the hard bound
 of 160 allows. Two places can give the room. The dip can follow the rf
 bench's measuring window in the same run, so that the rf runs at 0 and
 +10 dBm at each corner serve the dip rows too and their six lead-ins of
-1.8 us (about 9 CPU-minutes) are not paid twice. And a limiter whose summing
+1.8 us (about 8 CPU-minutes) are not paid twice. And a limiter whose summing
 node settles faster near -6 dBm would shorten the eleven rf runs there, the
 three model_agreement runs at -6 dBm, the two steps down and the
-ride-through's lead-in, some 20 us of carrier (about 17 CPU-minutes).
+ride-through's lead-in, some 20 us of carrier (about 15 CPU-minutes).

@@ -104,36 +104,37 @@ over the mismatch samples where a row has them. "Extracted" means the bridge
 and limiter from their drawn layout (capacitance only) with the other blocks
 as schematics with estimated wire loads; "schematic" means every block as a
 schematic. The run names the bench, corner and parameters of the worst
-figure in the clean-clone CI run of 2026-12-25 (tree 12e2f82) that the README
-lists.
+figure in the clean-clone CI run of 2026-12-26 (tree 5ab4c9b) that the README
+lists. The bridge and limiter are simulated from Magic's extraction with each
+device's fingers merged into one (layout/merge_fingers.py).
 
 | quantity | condition | limit | worst figure | view | run |
 |---|---|---|---|---|---|
-| VREG error | 10 uA load, 0 dBm, tt | at most 50 mV | 0.56 mV | extracted | rf, tt, 0 dBm |
-| VREG error | 10 uA load, 0 dBm, every corner | at most 50 mV | 1.06 mV | extracted | rf, fast_hot, 0 dBm |
-| VREG error | 10 uA load, -6 and +10 dBm, every corner | at most 50 mV | 1.22 mV | extracted | rf, fast_hot, -6 dBm |
-| VREG error | as above, 8 mismatch samples | at most 50 mV | 2.09 mV | extracted | rf, tt, -6 dBm, sample 6 |
+| VREG error | 10 uA load, 0 dBm, tt | at most 50 mV | 0.53 mV | extracted | rf, tt, 0 dBm |
+| VREG error | 10 uA load, 0 dBm, every corner | at most 50 mV | 1.05 mV | extracted | rf, fast_hot, 0 dBm |
+| VREG error | 10 uA load, -6 and +10 dBm, every corner | at most 50 mV | 1.14 mV | extracted | rf, fast_hot, -6 dBm |
+| VREG error | as above, 8 mismatch samples | at most 50 mV | 2.50 mV | extracted | rf, tt, -6 dBm, sample 4 |
 | VRECT peak | +10 dBm, every corner | at most 1.32 V | 1.261 V | extracted | rf, slow_cold, +10 dBm |
 | efficiency | -6 dBm, LDO off, 20 kohm, match loss counted | at least 15% | 24.6% | extracted | efficiency, tt, -6 dBm |
 | limiter phase margin | 10 uA, 1 mA, 8 mA of shunt current | at least 45 deg | 54.4 deg | extracted | limiter_loop, fast_hot, 10 uA |
 | LDO phase margin | 0 to 20 uA beyond divider and reset | at least 45 deg | 78.1 deg | schematic | ldo_loop, fast_hot, no extra load |
-| reset rise | untrimmed | 0.85 to 0.95 V | 0.900 to 0.901 V (0.895 to 0.907 V in 30 samples) | schematic | por, every corner; por, tt, 30 samples |
-| reset hysteresis | untrimmed | at least 40 mV | 63.4 mV (62.5 mV in 30 samples) | schematic | por, fast_hot; por, tt, sample 8 |
-| start-up | reset release after the pad ramp | at most 100 us | 2.59 us | schematic | startup, slow_cold |
+| reset rise | untrimmed | 0.85 to 0.95 V | 0.900 to 0.901 V (0.895 to 0.904 V in 30 samples) | schematic | por, every corner; por, tt, 30 samples |
+| reset hysteresis | untrimmed | at least 40 mV | 63.4 mV (63.1 mV in 30 samples) | schematic | por, fast_hot; por, tt, sample 9 |
+| start-up | reset release after the pad ramp | at most 100 us | 1.79 us | schematic | startup, slow_cold |
 | quiescent current | DC force at 1.2 V | at most 8 uA | 3.97 uA | schematic | iq, tt |
 | leg readback | 10 uA forced, every leg | at most 20 mV | 1.49 mV | schematic | readback, tt, leg 2 |
 | VRECT peak on arrival | carrier to +10 dBm on an empty store | at most 1.32 V | 1.311 V | extracted | rf_step, fast_hot |
-| VREG peak on arrival | carrier to +10 dBm on an empty store | at most 1.05 V | 1.230 V, not met | extracted | rf_step, slow_cold |
-| reset release from an empty store | -6 dBm, 1 us rise | at most 100 us | 8.56 us | extracted | rf_start, slow_cold |
-| VREG error after the start | -6 dBm from an empty store, last microsecond | at most 50 mV | 2.51 mV | extracted | rf_start, slow_cold |
-| VRECT peak through the start | -6 dBm from an empty store | at most 1.32 V | 1.358 V, not met (1.314 V at tt) | extracted | rf_start, slow_cold |
+| VREG peak on arrival | carrier to +10 dBm on an empty store | at most 1.05 V | 1.151 V, not met | extracted | rf_step, slow_cold |
+| reset release from an empty store | -6 dBm, 1 us rise | at most 100 us | 8.99 us | extracted | rf_start, slow_cold |
+| VREG error after the start | -6 dBm from an empty store, last microsecond | at most 50 mV | 1.97 mV | extracted | rf_start, slow_cold |
+| VRECT peak through the start | -6 dBm from an empty store | at most 1.32 V | 1.345 V, not met (1.314 V at tt, 1.301 V at fast_hot) | extracted | rf_start, slow_cold |
 | VREG through a carrier step | -6 to +10 dBm and back in 1 us | at most 50 mV | 9.66 mV | extracted | rf_power_step, slow_cold, up |
 | VRECT peak through a carrier step | -6 to +10 dBm and back in 1 us | at most 1.32 V | 1.309 V | extracted | rf_power_step, slow_cold, up |
 | VREG error, model | 10 uA load, -6 to +10 dBm in 1 dB steps | at most 50 mV | 0.608 mV | model | model, fast_hot |
-| VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 1.45 mV | model and extracted | model_agreement, fast_hot |
-| device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.15 V, not met | extracted | rf, slow_cold, +10 dBm |
-| device voltage | -6 dBm | | 1.68 to 1.86 V | extracted | rf, every corner, -6 dBm |
-| device voltage | +10 dBm against -6 dBm at the same corner | no higher | 0.25 to 0.29 V higher, not met | extracted | rf, every corner |
+| VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 1.33 mV | model and extracted | model_agreement, fast_hot |
+| device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.146 V, not met | extracted | rf, slow_cold, +10 dBm |
+| device voltage | -6 dBm | | 1.674 to 1.863 V | extracted | rf, every corner, -6 dBm |
+| device voltage | +10 dBm against -6 dBm at the same corner | no higher | 0.26 to 0.28 V higher, not met | extracted | rf, every corner |
 | VREG error, stretch | 10 uA load, -10 dBm | at most 50 mV | 266 mV, not met | extracted | rf, slow_cold, -10 dBm |
 
 The device voltage is the largest voltage between two terminals of any bridge
@@ -141,8 +142,8 @@ or shunt device. It is not met: each port peaks at the rail plus the upper
 leg's drop, 2.0 V at typical and +10 dBm, against the 1.5 V drain-source
 rating of the kit's lv devices (doc/attempts/device_stress.md).
 
-The stretch row at -10 dBm gates nothing. In the CI run it gave 95.5 mV at
-typical, 266 mV at slow_cold and 5.53 mV at fast_hot. Below the limiter's
+The stretch row at -10 dBm gates nothing. In the CI run it gave 95.4 mV at
+typical, 266 mV at slow_cold and 5.50 mV at fast_hot. Below the limiter's
 onset the rail settles where the bridge's output meets the rail load, and VREG
 follows it in dropout: 0.905 V at typical, 0.734 V at slow_cold and 0.995 V
 at fast_hot, where the row alone holds.
@@ -154,7 +155,7 @@ the rail up while the LDO's amplifier is still coming out of its start
 overshoots at slow_cold when the limiter's hold lets go, because the shunt
 gate must still charge its Miller capacitor to the working level
 (doc/attempts/cold_start_clamp.md). An integrator should allow for VREG up to
-1.23 V (1.13 V at typical) for about a microsecond on a strong carrier's
+1.15 V (1.13 V at typical) for about a microsecond on a strong carrier's
 arrival.
 
 ## Typical curves
