@@ -26,8 +26,9 @@ xtag vreg tag_load current=10u
 
 * start settled at the first level
 .param start_dbm = {from_dbm}
-* run length: the rail settles within 2 us of a step up, and at -6 dBm the
-* limiter takes about 6 us to settle after a step down
+* run length: after a step up the rail settled within 2 us, but after a step
+* down a 5 us run still moved by 1.4 uA of store current at slow_cold, and
+* 8 us settles
 .csparam stop_time = {to_dbm > 0 ? 4u : 8u}
 
 * the pre-settle is gone when the step begins

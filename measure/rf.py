@@ -4,9 +4,8 @@ from measure.data import emit, read_columns, run, run_dir
 from measure import settle, waveform
 
 VREG_TARGET = 1.0
-# measuring window at the end of an rf run; the pre-settle brings the rail
-# to its operating point, so half a microsecond (some 450 carrier periods) holds
-# the settled check to a few nA
+# measuring window at the end of an rf run: the last 0.5 us, some 450 carrier
+# periods, over which the settled check fits its slope
 SETTLED = 0.5e-6
 # the bench's tag load, the least that the rail and vreg can carry
 TAG_LOAD = 10e-6

@@ -32,6 +32,7 @@ SWEEP_DBM = list(range(-6, 11))
 AGREEMENT_DBM = (-6, -1, 4)
 MODEL_STOP = 2e-6
 MODEL_STEP = 50e-12
+# the model runs measure their last microsecond
 SETTLED = 1e-6
 
 # datasheet sweep: the levels of make datasheet, each run from the clamp level

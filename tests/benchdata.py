@@ -1,6 +1,9 @@
 """Writing synthetic wrdata files for the post-script tests."""
 
 import numpy as np
+import pytest
+
+from measure.data import MeasureError
 
 
 def write(path, time, *columns, names=None):
@@ -41,3 +44,11 @@ def garble(path, damage, row, column=1):
     else:
         raise ValueError(f"no such damage: {damage}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def column_missing_fails(tmp_path, module, name, waves):
+    """A run file without its last column must fail the measure."""
+    time, *columns = waves
+    write(tmp_path / f"{name}.dat", time, *columns[:-1])
+    with pytest.raises(MeasureError):
+        module.main([name, str(tmp_path / f"{name}.dat")])

@@ -3,7 +3,7 @@ import pytest
 
 from measure import efficiency, iq, por, readback, rf, rf_power_step, rf_step, startup
 from measure.data import MeasureError
-from tests.benchdata import figures, ramp, write
+from tests.benchdata import column_missing_fails, figures, ramp, write
 
 
 def rf_waves(vreg_step=0.0, vrect_drift=0.0, vreg_drift=0.0):
@@ -70,13 +70,6 @@ def test_rf_run_with_vreg_drifting_fails(drift):
 def test_rf_file_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         rf.main(["rf", str(tmp_path / "rf.dat")])
-
-
-def column_missing_fails(tmp_path, module, name, waves):
-    time, *columns = waves
-    write(tmp_path / f"{name}.dat", time, *columns[:-1])
-    with pytest.raises(MeasureError):
-        module.main([name, str(tmp_path / f"{name}.dat")])
 
 
 def test_rf_file_with_a_column_missing_fails(tmp_path):

@@ -3,7 +3,7 @@ import pytest
 
 from measure import iq
 from measure.data import MeasureError
-from tests.benchdata import figures, ramp, write, DAMAGES, garble
+from tests.benchdata import column_missing_fails, figures, ramp, write, DAMAGES, garble
 
 
 def iq_waves(settled_ua=4.0, slope_ua=0.0, stop=100e-6, released=True):
@@ -62,10 +62,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_file_with_a_column_missing_fails(tmp_path):
-    time, ipad, rst_n, vreg = iq_waves()
-    write(tmp_path / "iq.dat", time, ipad, rst_n)
-    with pytest.raises(MeasureError):
-        iq.main(["iq", str(tmp_path / "iq.dat")])
+    column_missing_fails(tmp_path, iq, "iq", iq_waves())
 
 
 @pytest.mark.parametrize("damage", DAMAGES)

@@ -3,7 +3,7 @@ import pytest
 
 from measure import por
 from measure.data import MeasureError
-from tests.benchdata import figures, ramp, write, DAMAGES, garble
+from tests.benchdata import column_missing_fails, figures, ramp, write, DAMAGES, garble
 
 PAD = [(0, 0), (10e-6, 1.3), (60e-6, 1.3), (560e-6, 0.8), (1060e-6, 1.3), (1100e-6, 1.3)]
 
@@ -90,10 +90,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_file_with_a_column_missing_fails(tmp_path):
-    time, atest, rst_n, vreg, ipad = por_waves()
-    write(tmp_path / "por.dat", time, atest, rst_n, vreg)
-    with pytest.raises(MeasureError):
-        por.main(["por", str(tmp_path / "por.dat")])
+    column_missing_fails(tmp_path, por, "por", por_waves())
 
 
 @pytest.mark.parametrize("damage", DAMAGES)

@@ -3,7 +3,7 @@ import pytest
 
 from measure import readback
 from measure.data import MeasureError
-from tests.benchdata import figures, write, DAMAGES, garble
+from tests.benchdata import column_missing_fails, figures, write, DAMAGES, garble
 
 VRECT = 1.2
 # each leg forces its port away from a different value, so a swapped port or side is caught
@@ -86,10 +86,7 @@ def test_missing_file_fails(tmp_path, monkeypatch):
 
 def test_file_with_a_column_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_LEG", "1")
-    time, atest, rfa, rfb, vrect, ipad = readback_waves(1)
-    write(tmp_path / "readback.dat", time, atest, rfa, rfb, vrect)
-    with pytest.raises(MeasureError):
-        readback.main(["readback", str(tmp_path / "readback.dat")])
+    column_missing_fails(tmp_path, readback, "readback", readback_waves(1))
 
 
 @pytest.mark.parametrize("damage", DAMAGES)

@@ -3,7 +3,7 @@ import pytest
 
 from measure import startup
 from measure.data import MeasureError
-from tests.benchdata import figures, ramp, write, DAMAGES, garble
+from tests.benchdata import column_missing_fails, figures, ramp, write, DAMAGES, garble
 
 
 def startup_waves(released=((34e-6, 150e-6),), supply=1.2, stop=150e-6):
@@ -88,10 +88,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_file_with_a_column_missing_fails(tmp_path):
-    time, pad, rst_n, vreg, ipad = startup_waves()
-    write(tmp_path / "startup.dat", time, pad, rst_n, vreg)
-    with pytest.raises(MeasureError):
-        startup.main(["startup", str(tmp_path / "startup.dat")])
+    column_missing_fails(tmp_path, startup, "startup", startup_waves())
 
 
 @pytest.mark.parametrize("damage", DAMAGES)
