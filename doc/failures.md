@@ -525,3 +525,12 @@ A 500 ns maximum step in the por bench cut each run from 18 to 7 s and moved
 the thresholds at typical by 0.02 mV (rise) and 0.06 mV (hysteresis), but
 mismatch sample 22 of 30 stopped at 524 us with "timestep too small" on rfb.
 The bench keeps its 100 ns step.
+
+## rf_start of 10 us not settled
+
+Cut from 16 to 10 us because the latest release (slow_cold) came at 8.6 us,
+the start failed its settled check at typical (+1.16 uA of VREG capacitor
+current) and slow_cold (-9.8 uA) in a clean-clone CI run: after the release
+VREG still recovers for several microseconds, and at slow_cold it overshoots
+to 1.008 V and dips to 0.93 V first. The deck now sets its length by the
+corner's temperature, 7.5, 14 and 17 us, each checked against a full run.
