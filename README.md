@@ -34,7 +34,7 @@ of the rail.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-26 (`.ci/run`
-with an empty HOME on tree 5ab4c9b, build folder
+with an empty HOME on tree 27307f8, build folder
 `build/signoff/ikaria/spec/BENCH/RUN`), with the bridge and limiter drawn and
 extracted by Magic (capacitance only, each device's fingers merged by
 layout/merge_fingers.py) and the other blocks as schematics with estimated
@@ -166,36 +166,41 @@ run of 2026-12-25 took 74 minutes on two cores.
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME (`time bash .ci/run`, tree
-5ab4c9b, 2026-12-26, 8 cores and no other work on the machine; later commits
-change documents and the reasons in signoff/pending only) passed in
-21 min 37 s of wall time and 128.3 CPU-minutes (user plus sys): unit tests
-349 passed, then signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml
-SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS. That is within the hard
-bound of 160 CPU-minutes but over the aims of 100 CPU-minutes and 20 minutes,
-which stand in signoff/pending (ci_cpu_minutes). doc/ci_budget.md gives what
-was measured to get here and the price of the reader-field runs.
+27307f8, 2026-12-26, 8 cores and no other work on the machine) passed in
+26 min 22 s of wall time and 156.0 CPU-minutes (user 154.9 plus sys 1.1):
+unit tests 349 passed, then signoff/bridge.toml SIGNOFF PASS,
+signoff/ikaria.toml SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS. That
+is within the hard bound of 160 CPU-minutes by 4 CPU-minutes and over the
+aims of 100 CPU-minutes and 20 minutes, which stand in signoff/pending
+(ci_cpu_minutes). An earlier clean-clone run of the same benches and circuit
+(tree 5ab4c9b, the same day, before a restart of the machine; the commits
+since change tests, comments and documents only) took 128.3 CPU-minutes and
+21 min 37 s and gave the same figures to the last digit, so each bench cost
+about 1.22 times as much on the later run: the machine's speed moves the
+total by a fifth. doc/ci_budget.md gives what was measured to get here and
+the price of the reader-field runs.
 
-Each bench of signoff/ikaria.toml in that run, from the times of its run
-folders. Every ngspice run is one thread and no more runs than cores ran at
-once, so a run's wall time is close to its CPU time.
+Each bench of signoff/ikaria.toml in the run of tree 27307f8, from the times
+of its run folders. Every ngspice run is one thread and no more runs than
+cores ran at once, so a run's wall time is close to its CPU time.
 
 | bench | runs | CPU-minutes | longest run (wall) | carrier simulated | CPU-seconds a simulated microsecond |
 |---|---|---|---|---|---|
-| rf | 28 | 44.8 | 2.3 min (tt, -6 dBm, sample 7) | 58.1 us (2.5 us near -6 dBm, 1.8 us elsewhere) | 46 |
-| rf_start | 3 | 26.7 | 11.8 min (slow_cold) | 38.5 us (7.5, 14 and 17 us) | 42 |
-| rf_power_step | 4 | 17.8 | 5.9 min (slow_cold, down to -6 dBm) | 24 us (4 us up, 8 us down) | 45 |
-| model_agreement | 3 | 14.2 | 4.8 min (fast_hot) | 18.3 us, with the model's block runs and fit | 47 at most |
-| por | 33 | 8.4 | 0.3 min | 1.1 ms of pad ramp at a 100 ns step | |
-| rf_step | 3 | 4.8 | 1.6 min (slow_cold) | 6 us | 48 |
-| efficiency | 1 | 2.1 | 2.1 min | 3 us | 42 |
-| model | 3 | 0.7 | 0.3 min (slow_cold) | block runs, fit and model runs | |
-| flow | 1 | 0.7 | 0.7 min | | |
-| limiter_loop, ldo_loop, readback, startup, iq, logic | 35 | 1.3 | 0.1 min | | |
-| all benches | 114 | 121.4 | | | |
+| rf | 28 | 55.2 | 2.9 min (tt, -6 dBm, sample 8) | 58.1 us (2.5 us near -6 dBm, 1.8 us elsewhere) | 57 |
+| rf_start | 3 | 32.5 | 14.4 min (slow_cold) | 38.5 us (7.5, 14 and 17 us) | 51 |
+| rf_power_step | 4 | 21.7 | 7.3 min (slow_cold, down to -6 dBm) | 24 us (4 us up, 8 us down) | 54 |
+| model_agreement | 3 | 16.9 | 5.7 min (fast_hot) | 18.3 us, with the model's block runs and fit | 55 at most |
+| por | 33 | 9.8 | 0.3 min | 1.1 ms of pad ramp at a 100 ns step | |
+| rf_step | 3 | 5.5 | 1.9 min (slow_cold) | 6 us | 55 |
+| efficiency | 1 | 2.5 | 2.5 min | 3 us | 50 |
+| model | 3 | 1.1 | 0.4 min (slow_cold) | block runs, fit and model runs | |
+| flow | 1 | 0.6 | 0.6 min | | |
+| limiter_loop, ldo_loop, readback, startup, iq, logic | 35 | 1.4 | 0.2 min | | |
+| all benches | 114 | 147.3 | | | |
 
 The rest (signoff/bridge.toml and signoff/limiter.toml, the unit tests, the
 builds, DRC, LVS, extraction and the planted faults) took the remaining
-6.9 CPU-minutes. The runs near -6 dBm are the longest of the rf bench,
+8.7 CPU-minutes. The runs near -6 dBm are the longest of the rf bench,
 because the limiter settles slowly there (doc/failures.md).
 
 ## Layout of the project

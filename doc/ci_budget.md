@@ -7,9 +7,11 @@ transistors (117 in the analog blocks, 40 in the decode's standard cells). A
 perf profile of the rf deck at typical, -6 dBm, put 60% of the time in the PSP
 model's evaluation and another 18% in the maths library that it calls, so the
 cost of a run is close to proportional to the carrier time it simulates. On
-this machine that is 42 to 48 CPU-seconds a simulated microsecond in the
-clean-clone CI run (README), and up to about 60 when more runs than cores
-share the machine.
+this machine that was 42 to 48 CPU-seconds a simulated microsecond in the
+clean-clone CI run of tree 5ab4c9b and 50 to 57 in the run of tree 27307f8
+after a restart of the machine, with the same benches and circuit (README).
+The machine's speed alone thus moves the total by a fifth, from 128.3 to
+156.0 CPU-minutes.
 
 ## Candidates
 
@@ -47,9 +49,10 @@ device as for the schematic's multi-finger one.
 
 ## Price of the reader-field runs
 
-The runs that the reader-field work adds are priced here at 46 CPU-seconds a
+The runs that the reader-field work adds were priced here at 46 CPU-seconds a
 simulated microsecond of carrier, the mean of the rf runs in the clean-clone
-CI run (README), before any of them is built.
+CI run of tree 5ab4c9b, before any of them is built. At the 57 of the later
+run of tree 27307f8 each figure in the last column is 1.24 times as large.
 
 | run | corners and levels | carrier simulated | CPU-minutes |
 |---|---|---|---|
@@ -59,8 +62,9 @@ CI run (README), before any of them is built.
 | rf_start on a store of about 700 pF, release near 20 us at slow_cold | three corners | about 12, 24 and 31 us, 29 us more than today | 22 |
 | device_stress_low and device_soa | -6 and +10 dBm | none: rf, rf_step, rf_power_step, rf_start and rf_dip print the figures | 0 |
 
-That is about 86 CPU-minutes on top of today's 128, more than the hard bound
-of 160 allows. Two places can give the room. The dip can follow the rf
+That is about 86 CPU-minutes on top of the 128 of tree 5ab4c9b, or about
+107 on top of the 156 of tree 27307f8, more than the hard bound of 160
+allows either way. Two places can give the room. The dip can follow the rf
 bench's measuring window in the same run, so that the rf runs at 0 and
 +10 dBm at each corner serve the dip rows too and their six lead-ins of
 1.8 us (about 8 CPU-minutes) are not paid twice. And a limiter whose summing
