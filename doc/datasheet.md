@@ -103,10 +103,11 @@ Worst figure of every row over the corners tt (1.2 V, 27 C), slow_cold (ss,
 over the mismatch samples where a row has them. "Extracted" means the bridge
 and limiter from their drawn layout (capacitance only) with the other blocks
 as schematics with estimated wire loads; "schematic" means every block as a
-schematic. The run names the bench, corner and parameters of the worst
-figure in the clean-clone CI run of 2026-12-26 (tree 27307f8) that the README
-lists; the earlier run of tree 5ab4c9b gave the same figures. The bridge and limiter are simulated from Magic's extraction with each
-device's fingers merged into one (layout/merge_fingers.py).
+schematic. The run names the bench, corner and parameters of the worst figure
+in the clean-clone CI run of 2026-12-26 (tree 27307f8) that the README lists;
+the earlier run of tree 5ab4c9b gave the same figures. The bridge and limiter
+are simulated from Magic's extraction with each device's fingers merged into
+one (layout/merge_fingers.py).
 
 | quantity | condition | limit | worst figure | view | run |
 |---|---|---|---|---|---|
