@@ -81,9 +81,13 @@ signoff: deps layout extract logic
 test: unit signoff
 
 # each block's shortest bench once at the crossings of the ranges, and the whole
-# circuit at -6 dBm, outside CI
+# circuit at -6 dBm, outside CI; then the clamp at +10 dBm and its loop at the
+# fast crossings, fast and cold among them, where the limiter once rang. The
+# RF benches' start rows are picked by temperature, so fast_cold runs rf only
+# at +10 dBm, whose row is the same at every temperature.
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 CROSSING_BENCHES := startup por iq readback limiter_loop ldo_loop rf_step
+CLAMP_CORNERS := fast_cold,fast_passives_slow
 crossings: deps layout extract logic
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
@@ -94,6 +98,12 @@ crossings: deps layout extract logic
 	signoff sim crossings/ikaria.toml rf --at pin_dbm=-6 --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 		--out build/crossings/rf > build/crossings/rf.log 2>&1 || status=1; \
 	grep -v "^row " build/crossings/rf.log; \
+	signoff sim crossings/ikaria.toml rf --at pin_dbm=10 --corner $(CLAMP_CORNERS) --samples 0 -j 2 \
+		--out build/crossings/rf_clamp > build/crossings/rf_clamp.log 2>&1 || status=1; \
+	grep -v "^row " build/crossings/rf_clamp.log; \
+	signoff sim crossings/ikaria.toml limiter_loop --corner fast_cold --samples 0 -j 2 \
+		--out build/crossings/limiter_loop_cold > build/crossings/limiter_loop_cold.log 2>&1 || status=1; \
+	grep -v "^row " build/crossings/limiter_loop_cold.log; \
 	exit $$status
 
 # datasheet curves at typical, outside CI: the model over the power sweep,

@@ -50,15 +50,20 @@ xcc cc vrect cap_cmim w=52u l=52u
 xrz cc gate vss rppd w=0.5u l=40u
 
 * shunt replica into the tail
-* The tail grows with the shunt current, so the OTA slews the gate fast in both
-* directions where the rail pole gm_shunt/C_store allows a fast loop, and the
-* extra current vanishes once the shunt is off.
-* 0.9 um, 1/50 of the shunt: at 1/25 the loop limit-cycled by +-7 mV at
-* +10 dBm, typical and fast_hot
+* The tail grows by a few microamperes once the shunt conducts, so the OTA
+* slews the gate fast when the carrier arrives or steps, and the extra current
+* vanishes once the shunt is off.
+* 0.9 um, 1/50 of the shunt
 xmrep repl gate vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.48u pd=2.48u
 * unit mirror into the tail
 xmrepd repl repl vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrept tail repl vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrept rlim repl vrect vrect sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 21 kohm limits the replica's share to 4 to 10 uA above 1 mA of shunt
+* current, where only 0.14 to 0.25 V lie between the rail and the tail.
+* Unlimited, the share (20 uA at 1 mA) closes a loop through the tail that the
+* pair returns at once on the gate side and only through the slow mirror on
+* the other, and the clamp rings at 20 MHz near 1 mA.
+xrlim rlim tail vss rppd w=0.5u l=40u
 
 * up boost
 * A second pair compares the same tap with vref. Its vref side current beyond

@@ -168,9 +168,9 @@ findings are all that covers them.
        and 1.317 V with forty times (16 uA). A shunt replica alone adds nothing
        on the way up, because the shunt carries only 3.7 uA at a 0.40 V gate.
      - high
-     - A 1/50 replica of the shunt current joins the amplifier's tail, and a
-       100 nA pair with a 9 mV dead zone adds forty times its output on a
-       positive error. A 1/25 replica limit-cycled by +-7 mV at +10 dBm
+     - A 1/50 replica of the shunt current, held to 4 to 10 uA (LR14),
+       joins the amplifier's tail, and a 100 nA pair with a 9 mV dead zone
+       adds forty times its output on a positive error. A 1/25 replica limit-cycled by +-7 mV at +10 dBm
        (doc/failures.md).
      - power_step_up_clamp and power_step_down_clamp
        (rf_power_step.vrect_max_v, typical and slow_cold)
@@ -403,3 +403,9 @@ findings are all that covers them.
      - Today's content is at 128 CPU-minutes, not 100. The runs of the
        reader-field rows are priced in doc/ci_budget.md.
      - Open (ci_cpu_minutes in signoff/pending).
+   * - LR14. Limiter loop broken at its sense pin
+     - Broken at the shunt's gate: 5 deg at 1 mA, 33 deg at 8 mA, through
+       the replica's tail current.
+     - high
+     - 21 kohm holds that current to 4 to 10 uA.
+     - limiter_phase_margin, limiter_phase_margin_between, limiter_ring

@@ -220,7 +220,8 @@ def loop_plot(runs, provenance, out):
         for value, margin, unity, run in zip(sweep.values, sweep["phase_margin_deg"], sweep["unity_gain_hz"],
                                              sweep.runs):
             print(f"  {parameter} {value:g}: phase margin {margin:.1f} deg at {unity:.4g} Hz")
-            freq, gain_db, phase = curves.bode(run.folder / "loop.dat")
+            data = run.folder / "loop.dat"
+            freq, gain_db, phase = curves.bode(data if data.is_file() else run.folder)
             grid[0, column].semilogx(freq, gain_db, label=f"{legend(value)}, PM {margin:.0f} deg")
             grid[1, column].semilogx(freq, phase)
         rows, spread = curves.corner_table(runs_at, ["phase_margin_deg"])

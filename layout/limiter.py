@@ -26,7 +26,7 @@ STUB_PITCH = 0.41     # stub width and the Metal2 space
 # stubs from the two rows mostly stay apart.
 TRACKS = ["vss", "tap_run", "tap", "tap_test",
           "test", "test_n", "d1", "gate", "cdiode", "repl", "udiode", "usum", "upmir", "out", "hold", "t3",
-          "vrect", "ib", "tail", "vref", "utail", "ctail"]
+          "vrect", "ib", "tail", "rlim", "vref", "utail", "ctail"]
 PMOS_Y = CHANNEL_Y + len(TRACKS) * TRACK_PITCH + 1.1
 
 # shunt, right of the NMOS row and turned so that its fingers run along x: vss leaves to the
@@ -269,7 +269,7 @@ def pmos_row(draw, layout):
             ["tap", "vref", "vref", "tap"], False, ng=4) + 1.0
     # shunt replica mirror into the tail
     x = mos(draw, layout, "pmos", x, y, 2, 0.5, ["repl", "vrect"], ["repl"], False) + 1.0
-    x = mos(draw, layout, "pmos", x, y, 2, 0.5, ["tail", "vrect"], ["repl"], False) + 1.0
+    x = mos(draw, layout, "pmos", x, y, 2, 0.5, ["rlim", "vrect"], ["repl"], False) + 1.0
     # up boost: tail, pair and the gain of 4 into the tail
     x = mos(draw, layout, "pmos", x, y, 2, 2, ["utail", "vrect"], ["ib"], False) + 1.0
     x = mos(draw, layout, "pmos", x, y, 4, 1, ["udiode", "utail"], ["tap"], False) + 1.0
@@ -387,6 +387,21 @@ def small_capacitors(draw, layout, y):
         draw.riser(top_net, left + 0.82, pad_y + 0.82)
 
 
+def replica_limit(draw, layout, y, right):
+    """The replica's 40 um rppd from rlim to tail, along x above the PMOS well and left of the
+    Miller resistor, each head on a Metal4 riser from its track."""
+    length = 40.0
+    x = right - length
+    cell = pcell(layout, "rppd", w="0.5u", l=f"{length}u")
+    # turned a quarter left, as the divider's rows: the PCell's bottom head comes to the right end
+    draw.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R90, x + length, y)))
+    for head, net in ((x - 0.28, "tail"), (x + length + 0.28, "rlim")):
+        draw.box("Metal1", head - 0.13, y + 0.02, head + 0.13, y + 0.48)
+        draw.stack("Metal1", "Metal4", head - 0.3, y + 0.48, head + 0.3, y + 1.08)
+        draw.riser(net, head, y + 0.78)
+    return x
+
+
 def main(path):
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -400,6 +415,7 @@ def main(path):
     bar, pad = shunt(draw, layout, shunt_x)
     miller(draw, layout, shunt_x, bar, pad)
     small_capacitors(draw, layout, well_top + 1.0)
+    replica_limit(draw, layout, well_top + 1.5, shunt_x + RZ[0] - 3.0)
     spans = draw.channel()
 
     # ports on the tracks

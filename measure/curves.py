@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import minimize_scalar
 
 from measure.data import MeasureError, read_columns
-from measure.loop import loop_gain, magnitude_and_phase
+from measure.loop import double_injection_gain, loop_gain, magnitude_and_phase
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NOTE_LINE = re.compile(r"^measure\.\w+: ")
@@ -207,10 +207,18 @@ def corner_table(runs, names):
 
 
 def bode(path):
-    """(frequency, |T| in dB, phase of T in degrees) from a loop bench's loop.dat,
-    with the input checks of the phase-margin measure."""
-    freq, returned_re, returned_im, sense_re, sense_im = read_columns(path, 4)
-    gain = loop_gain(returned_re + 1j * returned_im, sense_re + 1j * sense_im)
+    """(frequency, |T| in dB, phase of T in degrees) of a loop bench, with the input
+    checks of the phase-margin measure.
+
+    path is a loop.dat of a series injection, or the folder of a run broken by
+    double injection, which holds loop_v.dat and loop_i.dat.
+    """
+    path = Path(path)
+    if path.is_dir():
+        freq, gain = double_injection_gain(path / "loop_v.dat", path / "loop_i.dat")
+    else:
+        freq, returned_re, returned_im, sense_re, sense_im = read_columns(path, 4)
+        gain = loop_gain(returned_re + 1j * returned_im, sense_re + 1j * sense_im)
     freq, magnitude, phase = magnitude_and_phase(freq, gain)
     return freq, 20 * np.log10(magnitude), phase
 

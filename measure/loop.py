@@ -4,6 +4,10 @@ The bench puts an AC source in series between the returned node and the
 sense input, so the sense node carries the injection and the loop gain is
 T = -V(returned) / V(sense).  Usage: python3 -m measure.loop [FILE]
 The deck's run.log beside FILE must hold no operating-point message.
+
+Where the broken node also sees a load that the returned side drives, the
+series injection alone is not the loop gain, and double_injection combines
+it with a shunt current injection at the same break.
 """
 
 import re
@@ -17,6 +21,20 @@ from measure.data import MeasureError, emit, read_columns, run, run_dir
 
 def loop_gain(returned, sense):
     return -returned / sense
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain at a break from its two injections (Middlebrook).
+
+    voltage_ratio is -V(returned) / V(sense) with the series source driving,
+    current_ratio is I(returned) / I(sense) with a shunt source driving the
+    joined node: the current that the returned side draws from the node over
+    the current that the sense side draws. Then
+    T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
 def magnitude_and_phase(freq, gain):
@@ -108,22 +126,50 @@ def check_log(path):
         raise MeasureError("; ".join(missed))
 
 
-def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else run_dir() / "loop.dat"
-    check_log(path.parent / "run.log")
-    freq, ret_re, ret_im, sense_re, sense_im = read_columns(path, 4)
-    gain = loop_gain(ret_re + 1j * ret_im, sense_re + 1j * sense_im)
+def figures(freq, gain):
+    """Phase margin, unity-gain frequency, DC gain and, where the phase gets there, gain margin."""
     margin, unity = phase_margin(freq, gain)
-    emit("phase_margin_deg", margin)
-    emit("unity_gain_hz", unity)
-    emit("dc_loop_gain_db", 20 * np.log10(abs(gain[0])))
+    result = {"phase_margin_deg": margin, "unity_gain_hz": unity, "dc_loop_gain_db": 20 * np.log10(abs(gain[0]))}
     worst_gain = gain_margin(freq, gain)
     if worst_gain is None:
         print(f"measure.loop: the phase stays short of -180 deg up to {freq[-1]:.3g} Hz, "
               "so there is no gain margin", file=sys.stderr)
     else:
-        emit("gain_margin_db", worst_gain[0])
-        emit("phase_crossover_hz", worst_gain[1])
+        result["gain_margin_db"], result["phase_crossover_hz"] = worst_gain
+    return result
+
+
+def double_injection_gain(voltage_path, current_path):
+    """(frequency, loop gain) of a loop broken by double injection.
+
+    voltage_path holds frequency, V(returned) and V(sense) from the run with
+    the series source driving. current_path holds frequency and the current
+    through the series source from the run with 1 A injected into the sense
+    node. ngspice counts that current from the source's positive node (the
+    sense side) to its negative node, so it is the share that the returned
+    side draws, and the sense side draws the rest.
+    """
+    freq, ret_re, ret_im, sense_re, sense_im = read_columns(voltage_path, 4)
+    current_freq, through_re, through_im = read_columns(current_path, 2)
+    if current_freq.shape != freq.shape or not np.allclose(current_freq, freq, rtol=1e-9, atol=0):
+        raise MeasureError(f"{voltage_path} and {current_path} are not on the same frequencies")
+    through = through_re + 1j * through_im
+    if np.any(through == 1):
+        raise MeasureError("the sense side draws none of the injected current")
+    return freq, double_injection(loop_gain(ret_re + 1j * ret_im, sense_re + 1j * sense_im), through / (1 - through))
+
+
+def double_injection_figures(voltage_path, current_path):
+    """Figures of a loop broken by double injection, from its two runs' files."""
+    return figures(*double_injection_gain(voltage_path, current_path))
+
+
+def main(argv):
+    path = Path(argv[1]) if len(argv) > 1 else run_dir() / "loop.dat"
+    check_log(path.parent / "run.log")
+    freq, ret_re, ret_im, sense_re, sense_im = read_columns(path, 4)
+    for name, value in figures(freq, loop_gain(ret_re + 1j * ret_im, sense_re + 1j * sense_im)).items():
+        emit(name, value)
 
 
 if __name__ == "__main__":

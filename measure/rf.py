@@ -9,6 +9,8 @@ VREG_TARGET = 1.0
 SETTLED = 0.5e-6
 # the bench's tag load, the least that the rail and vreg can carry
 TAG_LOAD = 10e-6
+# one carrier period, over which the rail's ripple averages out
+CARRIER_PERIOD = 1 / 915e6
 
 
 def device_stress(time, vrect, rfa, rfb, xa, xb, start):
@@ -39,6 +41,7 @@ def figures(time, vrect, vreg, rfa, rfb, xa, xb, rst_n):
         "vrect_max_v": waveform.extreme(time, vrect, start)[1],
         "vrect_mean_v": waveform.time_mean(time, vrect, last),
         "vreg_mean_v": waveform.time_mean(time, vreg, last),
+        "rail_swing_mv": 1000 * waveform.swing(*waveform.moving_mean(time, vrect, CARRIER_PERIOD), last),
     }
     low, high = waveform.extreme(time, rfa - rfb, last)
     result["port_amplitude_v"] = 0.5 * (high - low)

@@ -62,3 +62,27 @@ def largest_difference(time, nodes, start, stop=None):
     mask = span(time, start, stop)
     stack = np.array([np.asarray(node)[mask] for node in nodes])
     return float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+
+
+def moving_mean(time, value, width):
+    """Mean of value over the width before each sample, from the first full width on.
+
+    Returns (time, mean). Over one carrier period the ripple of a rectifier
+    averages out and slower motion stays.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not width > 0 or time[-1] - time[0] <= width:
+        raise MeasureError(f"a moving mean over {width:g} s needs a longer waveform")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))])
+    keep = time >= time[0] + width
+    return time[keep], (integral[keep] - np.interp(time[keep] - width, time, integral)) / width
+
+
+def swing(time, value, start, stop=None):
+    """Half the peak-to-peak of value about its least-squares line over the span."""
+    mask = span(time, start, stop)
+    t = np.asarray(time, dtype=float)[mask]
+    v = np.asarray(value, dtype=float)[mask]
+    residual = v - np.polyval(np.polyfit(t - t[0], v, 1), t - t[0])
+    return 0.5 * float(residual.max() - residual.min())

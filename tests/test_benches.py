@@ -332,3 +332,12 @@ def test_rf_power_step_ignores_the_start():
 
 def test_rf_power_step_file_with_a_column_missing_fails(tmp_path):
     column_missing_fails(tmp_path, rf_power_step, "rf_power_step", power_step_waves())
+
+
+def test_rf_rail_swing_sees_an_oscillation_under_the_ripple():
+    time, vrect, *rest = rf_waves()
+    assert rf.figures(time, vrect, *rest)["rail_swing_mv"] < 0.05
+    # a 20 MHz swing of 4 mV, nearly whole after the one-period mean, even about
+    # the middle of the window so that it moves no slope
+    oscillating = vrect + 4e-3 * np.cos(2 * np.pi * 20e6 * (time - 3.75e-6))
+    assert rf.figures(time, oscillating, *rest)["rail_swing_mv"] == pytest.approx(4.0, rel=0.02)

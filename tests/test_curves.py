@@ -205,3 +205,14 @@ def test_plot_script_fails_on_a_model_sweep_asked_for_and_missing(tmp_path):
     spec.loader.exec_module(plots)
     assert plots.main([str(CASES), str(tmp_path / "plots"), "--model", str(tmp_path / "absent.dat")]) == 1
     assert not (tmp_path / "plots").exists()
+
+
+def test_bode_of_a_run_broken_by_double_injection(tmp_path):
+    from tests.test_loop import network, write_double
+    freq = np.logspace(0, 10, 500)
+    gain, v_returned, v_sense, through = network(freq)
+    write_double(tmp_path, freq, v_returned, v_sense, through)
+    found, magnitude_db, phase = curves.bode(tmp_path)
+    assert np.allclose(magnitude_db, 20 * np.log10(np.abs(gain)), atol=1e-6)
+    assert phase[0] == pytest.approx(0, abs=1e-3)
+    assert phase[-1] == pytest.approx(-180, abs=1)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.data import MeasureError
-from measure.loop import gain_margin, loop_gain, main, phase_margin
+from measure.loop import double_injection, double_injection_figures, gain_margin, loop_gain, main, phase_margin
 
 
 def two_pole(freq, gain, pole1, pole2):
@@ -236,3 +236,112 @@ def test_short_row_fails(tmp_path):
     (tmp_path / "run.log").write_text(GOOD_LOG)
     with pytest.raises(MeasureError, match="expected 5 columns"):
         main(["loop", str(path)])
+
+
+# double injection at a break whose sense side loads the returned side
+
+def network(freq, gm=2e-3, pole=1e6, returned_g=1e-6, returned_c=0.5e-12, sense_g=20e-6, sense_c=2e-12):
+    """A driver of transconductance gm with one pole into its own load, and a heavy load beyond the break.
+
+    Returns the loop gain T = G / (Yr + Ys) and the two runs' readings: V(returned)
+    and V(sense) with 1 V in series, and the current through the series
+    source with 1 A injected into the sense node.
+    """
+    s = 2j * np.pi * freq
+    drive = gm / (1 + s / (2 * np.pi * pole))
+    returned = returned_g + s * returned_c
+    sense = sense_g + s * sense_c
+    voltage_ratio = (drive + sense) / returned
+    v_sense = 1 / (1 + voltage_ratio)
+    v_returned = -voltage_ratio * v_sense
+    through = (returned + drive) / (returned + sense + drive)
+    return drive / (returned + sense), v_returned, v_sense, through
+
+
+def write_double(folder, freq, v_returned, v_sense, through, current_freq=None):
+    with open(folder / "loop_v.dat", "w") as handle:
+        handle.write(" frequency v(gate) v(gate) v(gate_load) v(gate_load)\n")
+        for row in zip(freq, v_returned.real, v_returned.imag, v_sense.real, v_sense.imag):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    with open(folder / "loop_i.dat", "w") as handle:
+        handle.write(" frequency i(vbreak) i(vbreak)\n")
+        for row in zip(freq if current_freq is None else current_freq, through.real, through.imag):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return folder / "loop_v.dat", folder / "loop_i.dat"
+
+
+def test_double_injection_returns_the_loop_gain():
+    freq = np.logspace(0, 10, 500)
+    gain, v_returned, v_sense, through = network(freq)
+    found = double_injection(loop_gain(v_returned, v_sense), through / (1 - through))
+    assert np.allclose(found, gain, rtol=1e-9)
+    # DC gain gm / (gr + gs): 2 mS over 21 uS
+    assert abs(found[0]) == pytest.approx(2e-3 / 21e-6, rel=1e-6)
+
+
+def test_series_injection_alone_misses_a_loaded_break():
+    freq = np.logspace(0, 10, 500)
+    gain, v_returned, v_sense, _ = network(freq)
+    series = loop_gain(v_returned, v_sense)
+    # the load beyond the break adds its own admittance to the driver's output
+    assert abs(series[0]) == pytest.approx((2e-3 + 20e-6) / 1e-6, rel=1e-6)
+    assert phase_margin(freq, series)[0] != pytest.approx(phase_margin(freq, gain)[0], abs=5)
+
+
+def test_double_injection_file_round_trip(tmp_path):
+    freq = np.logspace(0, 10, 800)
+    gain, v_returned, v_sense, through = network(freq)
+    figures = double_injection_figures(*write_double(tmp_path, freq, v_returned, v_sense, through))
+    margin, unity = phase_margin(freq, gain)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=1e-6)
+    assert figures["unity_gain_hz"] == pytest.approx(unity, rel=1e-6)
+    assert figures["dc_loop_gain_db"] == pytest.approx(20 * np.log10(2e-3 / 21e-6), abs=1e-4)
+    # two poles: the driver's at 1 MHz, and 21 uS against 2.5 pF at the node
+    node_pole = 21e-6 / (2 * np.pi * 2.5e-12)
+    assert figures["phase_margin_deg"] == pytest.approx(two_pole_margin(2e-3 / 21e-6, 1e6, node_pole), abs=0.05)
+
+
+def test_double_injection_margin_moves_with_the_driver_pole():
+    freq = np.logspace(0, 10, 800)
+    margins = []
+    for pole in (1e6, 1e8):
+        gain, *readings = network(freq, pole=pole)
+        margins.append(phase_margin(freq, double_injection(loop_gain(*readings[:2]),
+                                                           readings[2] / (1 - readings[2])))[0])
+    assert margins[0] < margins[1]
+
+
+def test_double_injection_files_on_other_frequencies_fail(tmp_path):
+    freq = np.logspace(0, 10, 500)
+    _, v_returned, v_sense, through = network(freq)
+    paths = write_double(tmp_path, freq, v_returned, v_sense, through, current_freq=freq * 1.01)
+    with pytest.raises(MeasureError, match="same frequencies"):
+        double_injection_figures(*paths)
+
+
+def test_double_injection_missing_current_file_fails(tmp_path):
+    freq = np.logspace(0, 10, 500)
+    _, v_returned, v_sense, through = network(freq)
+    voltage_path, current_path = write_double(tmp_path, freq, v_returned, v_sense, through)
+    current_path.unlink()
+    with pytest.raises(MeasureError, match="loop_i.dat is missing"):
+        double_injection_figures(voltage_path, current_path)
+
+
+def test_double_injection_garbled_current_file_fails(tmp_path):
+    freq = np.logspace(0, 10, 500)
+    _, v_returned, v_sense, through = network(freq)
+    voltage_path, current_path = write_double(tmp_path, freq, v_returned, v_sense, through)
+    lines = current_path.read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    current_path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a row of numbers"):
+        double_injection_figures(voltage_path, current_path)
+
+
+def test_a_sense_side_that_draws_nothing_fails(tmp_path):
+    freq = np.logspace(0, 10, 500)
+    _, v_returned, v_sense, through = network(freq)
+    through[3] = 1
+    with pytest.raises(MeasureError, match="draws none"):
+        double_injection_figures(*write_double(tmp_path, freq, v_returned, v_sense, through))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model import fit
-from model.bench import absolute_includes, dbm_tag, ROOT
+from bench.spice import ROOT, absolute_includes
+from model.bench import dbm_tag
 
 VT = fit.thermal_voltage(27.0)
 RAIL = 1.25
@@ -200,7 +201,7 @@ def test_dbm_tags():
 
 
 def test_log_errors_are_found():
-    from model.bench import FAILED
+    from bench.spice import FAILED
     assert FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
     assert FAILED.search("Error: no such vector v(vrect)")
     assert not FAILED.search("OSDI(debug) n.xdut.xpor.xrdiv7.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax")

@@ -11,6 +11,12 @@ CORNER_CELSIUS = {"tt": 27, "slow_cold": -40, "fast_hot": 85}
 CONFIGS = [ROOT / "signoff" / "ikaria.limits.toml", ROOT / "crossings" / "ikaria.toml"]
 # the start rows are picked by temperature, which stands for the process too
 PROCESS_CELSIUS = {"tt": 27, "ss": -40, "ff": 85}
+# crossing corners whose process and temperature do not pair, run by make crossings
+# at +10 dBm alone among the RF levels
+HIGH_LEVEL_ONLY = {"fast_cold"}
+# benches that start from the start rows
+STARTED = {"rf", "rf_power_step", "efficiency"}
+MAKEFILE = ROOT / "Makefile"
 SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 TOKEN = re.compile(r"\s*(?:(?P<number>\d+\.?\d*(?:e[-+]?\d+)?)(?P<scale>[munp](?![a-z]))?|(?P<name>[a-z_]\w*)|(?P<op>[-?:<>()]))")
 
@@ -159,7 +165,26 @@ def test_each_corner_pairs_process_with_its_temperature(config):
     corners = tomllib.loads(config.read_text())["corner"]
     assert corners
     for corner in corners:
+        if corner["name"] in HIGH_LEVEL_ONLY:
+            continue
         assert PROCESS_CELSIUS[corner["process"]] == corner["temp"], corner["name"]
+
+
+def test_unpaired_corners_start_rf_only_at_plus_10_dbm():
+    # test_starts_at_minus_6_and_from_0_dbm_up holds the +10 dBm row equal at every temperature
+    text = MAKEFILE.read_text()
+    variables = {name for name, value in re.findall(r"(?m)^(\w+)\s*:=\s*(.*)$", text)
+                 if set(value.split(",")) & HIGH_LEVEL_ONLY}
+    reached = []
+    for bench, rest in re.findall(r"signoff sim \S+ ([\w$]+)([^\n]*)", text):
+        corners = [name for listed in re.findall(r"--corner (\S+)", rest) for name in listed.split(",")]
+        names = set(re.findall(r"\$\((\w+)\)", rest)) | set(corners)
+        if names & (variables | HIGH_LEVEL_ONLY):
+            assert not bench.startswith("$"), "a loop over benches reaches an unpaired corner"
+            reached.append(bench)
+            if bench in STARTED:
+                assert re.search(r"--at pin_dbm=10(\s|$)", rest), rest
+    assert "rf" in reached
 
 
 def test_a_deck_without_start_functions_fails(tmp_path):

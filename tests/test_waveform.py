@@ -64,3 +64,36 @@ def test_empty_span_fails():
 def test_value_outside_fails():
     with pytest.raises(MeasureError):
         waveform.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+def test_moving_mean_removes_a_carrier_and_keeps_a_slow_sine():
+    time = uneven_time(2e-6, count=80001)
+    carrier = 1 / 915e6
+    slow = 3e-3 * np.sin(2 * np.pi * 20e6 * time)
+    value = 1.25 + 0.02 * np.sin(2 * np.pi * 1830e6 * time) + slow
+    kept, mean = waveform.moving_mean(time, value, carrier)
+    assert kept[0] >= carrier
+    # a 20 MHz sine over one 915 MHz period keeps sinc(20/915) of its amplitude, its middle half a period back
+    expected = 1.25 + 3e-3 * np.sinc(20e6 * carrier) * np.sin(2 * np.pi * 20e6 * (kept - carrier / 2))
+    # what is left of the ripple is the trapezoids' error on steps of about 25 ps
+    assert np.max(np.abs(mean - expected)) < 1.5e-4
+
+
+def test_moving_mean_needs_a_waveform_longer_than_its_width():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        waveform.moving_mean(time, np.ones_like(time), 2e-9)
+
+
+def test_swing_ignores_a_straight_line():
+    time = uneven_time(1e-6)
+    value = 1.25 + 3e3 * time + 2e-3 * np.cos(2 * np.pi * 20e6 * (time - 0.5e-6))
+    assert waveform.swing(time, value, 0) == pytest.approx(2e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("halves", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_swing_of_uneven_halves_in_either_order(halves):
+    time = uneven_time(1e-6)
+    wave = np.cos(2 * np.pi * 20e6 * (time - 0.5e-6))
+    value = 1.25 + np.where(wave > 0, halves[0] * wave, halves[1] * wave)
+    assert waveform.swing(time, value, 0) == pytest.approx(1.5e-3, rel=0.02)

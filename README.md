@@ -24,8 +24,9 @@ the kit's standard cells, whose transistor netlists every deck simulates.
 When the carrier arrives on an empty store, a capacitor from the rail kicks
 the bias start-up, so the bias runs from a rail of 0.6 to 0.7 V, and a hold
 keeps the shunt gate at vss until a comparator on the limiter's divider sees
-the rail above about 0.97 V. The limiter's amplifier speeds up with the shunt
-current (a 1/50 replica feeds its tail) and on a positive error, so the clamp
+the rail above about 0.97 V. The limiter's amplifier speeds up once the shunt
+conducts (a 1/50 replica of the shunt current, held to 4 to 10 uA by a
+21 kohm resistor, feeds its tail) and on a positive error, so the clamp
 follows a carrier that rises from -6 to +10 dBm in 1 us. The LDO's
 compensation capacitor drives the cascode source of its amplifier rather than
 the pass gate, so the pass gate follows the rail and VREG holds through steps
@@ -212,7 +213,7 @@ because the limiter settles slowly there (doc/failures.md).
 | model/ | ikaria.va, the Verilog-A model of the front end (legs by their I-V law, ports and store by their capacitance, the limiter by its clamp law, the LDO by its set point and dropout), fit.py, which fits its parameters to block runs with numpy and scipy, and bench.py, the command of the model benches; bench/model/ holds the block decks |
 | flow/ | the kit's stock OpenROAD flow on the decode (run.py, config.mk, testmode.sdc with a virtual clock and a 5% derate); the flow's `make lvs` fails as installed and is left out |
 | layout/ | bridge.py and limiter.py, which place the kit's PCells and draw the wiring of the two drawn blocks, rules.py, our own check of the kit's LU.b and wide-metal spacing rules, and merge_fingers.py, which merges the parallel fingers of Magic's extraction into one device each for the simulations |
-| bench/ | plain ngspice decks, one for each bench; bench/fixture/ holds the antenna source and L-match, the settled start of the RF benches, and the tester's inputs, drivers and tag loads |
+| bench/ | plain ngspice decks, one for each bench; loop.py, the command bench that breaks the limiter's loop at its shunt's gate inside the drawn block (limiter_loop), and spice.py, which runs the decks of the command benches; bench/fixture/ holds the antenna source and L-match, the settled start of the RF benches, and the tester's inputs, drivers and tag loads |
 | measure/ | the post scripts that read each deck's waveforms and print its figures |
 | tests/ | tests of the measurements on waveforms with known answers; tests/logic/ holds the self-checking logic bench and the reset run; tests/faults/ holds the planted faults |
 | signoff/ | ikaria.toml (cells, benches, own rows, faults), the locked ikaria.limits.toml, bridge.toml and limiter.toml (the drawn blocks alone), and pending, the list of what is not met or not built |

@@ -14,7 +14,8 @@ analog test mux.
 On an empty store the bias starts on the carrier's rise through a small
 capacitor from the rail, and a hold keeps the shunt gate at vss until the rail
 passes about 0.97 V, so the limiter cannot load the store while it charges.
-The limiter's amplifier speeds up with the shunt current and on a positive
+The limiter's amplifier speeds up once the shunt conducts, by a few
+microamperes of tail current from a replica of the shunt, and on a positive
 error, and the LDO's compensation capacitor drives a cascode source of its
 amplifier, so VREG holds through carrier steps from -6 to +10 dBm in 1 us.
 

@@ -534,3 +534,67 @@ current) and slow_cold (-9.8 uA) in a clean-clone CI run: after the release
 VREG still recovers for several microseconds, and at slow_cold it overshoots
 to 1.008 V and dips to 0.93 V first. The deck now sets its length by the
 corner's temperature, 7.5, 14 and 17 us, each checked against a full run.
+
+## Limiter rang near 1 mA of shunt current
+
+limiter_loop broke the loop at the sense pin, so only the divider path was
+open and the loop through the replica stayed closed inside the "open" loop;
+it read 54 to 84 deg. Broken at the gates of the shunt and its replica
+together, by double injection (bench.loop), the extracted limiter had 4.6 to
+8.2 deg at 1 mA of shunt current, 21 to 25 deg at 3 mA and 32 to 37 deg at
+8 mA over the three corners (signoff sim limiter_loop, old limiter, new
+bench). The schematic limiter's current-fed rail, stepped by 5% at 1 mA, rang
+at 20 MHz and grew (ring_ratio 1.72 at typical, 1.13 at fast_hot). On a
++10 dBm carrier the rail held a 40 mV limit cycle at fast_passives_slow and a
+ring that grew from 0.05 to 7.7 mV within 0.5 us at fast_cold (rf at those
+crossings, old limiter; the rf runs did not settle).
+
+Cause: the 1/50 replica fed up to 20 uA into the amplifier's tail at 1 mA. A
+rise of the shunt gate raised the tail current, and the pair returned half of
+that rise to the gate at once but the other half only through the 8 um long
+mirror, which lags at 20 MHz, so the replica closed a positive loop near the
+crossover. At 3 and 8 mA the replica's mirror ran into triode, the tail
+followed the rail, and the large tail current made the amplifier's path, which
+carries the slow pole of the divider's tap, set the phase at the crossover.
+
+Tried on the extracted limiter with each change written into a copy of its
+netlist (loop at the three corners, rf_step at the three corners):
+
+1. A low-pass of 270 kohm and 0.2 or 0.5 pF in the replica's mirror: 72 to
+   76 deg at 1 mA but 40 to 46 deg at 8 mA, and rf_step peaked at 1.334 to
+   1.347 V at typical and fast_hot (1.290 and 1.311 V before). The clamp
+   needs the replica's fast rise when the carrier arrives.
+2. 5 pF from the tail to the rail: 74 to 78 deg at 1 mA, 34 to 38 deg at
+   8 mA, rf_step 1.337 V at fast_hot. From the tail to vss: 5 to 10 deg at
+   8 mA.
+3. No replica: 73 deg or more everywhere, but rf_step 1.337 and 1.348 V.
+4. A mirror four times faster, a wider replica mirror or a 1/100 replica:
+   20 to 44 deg at 1 or 3 mA.
+
+Fix: 21 kohm of rppd between the replica's mirror and the tail. Above 1 mA
+the replica's share is then held to 4 to 10 uA by the 0.14 to 0.25 V that
+lie between rail and tail, so its loop gain is small where the shunt's own
+gain is high, while a carrier's arrival still gets the share fast. 31 kohm gave a little more margin but left the step up to +10 dBm at
+slow_cold unsettled after 4 us (-0.203 uA of store current against 0.2 uA).
+
+Drawn and extracted, in a whole `signoff run signoff/ikaria.toml` on this
+change (2026-12-26): 53.7 deg at worst at 10 uA, 62.3 to 67.4 deg at 1 mA,
+57.6 to 59.4 deg at 8 mA and 50.5 deg at 0.3 mA (fast_hot); ring_ratio at
+1 mA of 0.00003 to 0.0003; rf_step 1.313 V at fast_hot; the step up to
++10 dBm at slow_cold peaks at 1.309 V and settles with -0.14 uA. The +10 dBm
+runs at the two fast crossings settle with 0.02 and 0.03 mV of rail swing
+(doc/crossings.md).
+
+## Settled start's operating point failed in one mismatch sample
+
+With the resistor above in the drawn limiter, the rf run at -6 dBm, typical,
+mismatch sample 8, stopped before its first step: gmin stepping, source
+stepping and ngspice's transient operating point all failed ("timestep too
+small" on ant_p). The same sample with the limiter's earlier extraction failed
+gmin and source stepping too, and only the transient fallback got through.
+Magic keeps the body of each resistor as a net of its own, tied to ground by
+1e15 ohm only; the new resistor added a tenth such net. Tying those nets by
+1e12 ohm in a copy of the netlist, or 1 pS from every node to ground
+(rshunt = 1e12), let the sample through. bench/fixture/start.spice, which the
+rf, rf_power_step and efficiency decks share, now sets rshunt = 1e12; every
+sample of rf at -6 and +10 dBm at typical then ran (signoff sim, 16 runs).
