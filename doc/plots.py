@@ -37,9 +37,10 @@ class Provenance:
         self.tree = tree_file.read_text().strip() if tree_file.is_file() else "not recorded"
 
     def caption(self, folders, netlist):
-        stamps = [path.stat().st_mtime for folder in folders for path in folder.glob("*/post.log")]
+        stamps = [path.stat().st_mtime for folder in folders for name in ("post.log", "command.log")
+                  for path in folder.glob(f"*/{name}")]
         if not stamps:
-            raise MeasureError(f"no post.log under {', '.join(str(folder) for folder in folders)}")
+            raise MeasureError(f"no post.log or command.log under {', '.join(str(folder) for folder in folders)}")
         day = datetime.fromtimestamp(max(stamps), timezone.utc).strftime("%Y-%m-%d")
         where = ", ".join(str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)
                           for folder in folders)

@@ -12,7 +12,7 @@ from measure.data import MeasureError, read_columns
 from measure.loop import double_injection_gain, loop_gain, magnitude_and_phase
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-NOTE_LINE = re.compile(r"^measure\.\w+: ")
+NOTE_LINE = re.compile(r"^(measure|bench)\.\w+: ")
 NUMBER = r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
 
 
@@ -36,17 +36,24 @@ class Run:
         return said or f"{', '.join(missing)} not printed"
 
 
-def read_run(folder):
-    """Figures and messages of one run from its post.log.
+def run_log(folder):
+    """The log that holds a run's figures: post.log of a deck, command.log of a command bench."""
+    folder = Path(folder)
+    for name in ("post.log", "command.log"):
+        if (folder / name).is_file():
+            return folder / name
+    raise MeasureError(f"{folder / 'post.log'} is missing, and so is command.log")
 
-    A post script that fails prints its message as `measure.NAME: ...` and no
-    figures, so such a run is returned with its notes. Any other line that is
-    not `name = number` is an error.
+
+def read_run(folder):
+    """Figures and messages of one run from its post.log or command.log.
+
+    A post script or command that fails prints its message as `measure.NAME: ...`
+    or `bench.NAME: ...` and no figures, so such a run is returned with its
+    notes. Any other line that is not `name = number` is an error.
     """
     folder = Path(folder)
-    path = folder / "post.log"
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
+    path = run_log(folder)
     figures, notes = {}, []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()

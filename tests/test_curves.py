@@ -46,6 +46,20 @@ def test_run_without_post_log_fails(tmp_path):
         curves.read_run(tmp_path / "tt")
 
 
+def test_command_bench_run_reads_its_command_log(tmp_path):
+    folder = tmp_path / "tt_ishunt_0.001"
+    folder.mkdir()
+    (folder / "command.log").write_text("phase_margin_deg = 65.8\nmeasure.loop: the phase stays short of -180 deg\n")
+    run = curves.read_run(folder)
+    assert run.figures == {"phase_margin_deg": pytest.approx(65.8)}
+    assert run.notes == ["measure.loop: the phase stays short of -180 deg"]
+    (folder / "command.log").write_text("bench.loop: the netlist defines subcircuit limiter 0 times, not once\n")
+    assert not curves.read_run(folder).figures
+    (folder / "command.log").write_text("phase_margin_deg = 65.8\nTraceback (most recent call last):\n")
+    with pytest.raises(MeasureError):
+        curves.read_run(folder)
+
+
 def test_sweep_is_in_numeric_order_and_keeps_failed_levels_aside():
     result = curves.sweep(curves.bench_runs(CASES / "rf", "pin_dbm"), ["vrect_mean_v", "vreg_mean_v"])
     assert list(result.values) == [0, 2, 10]

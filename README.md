@@ -35,7 +35,7 @@ of the rail.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-26 (`.ci/run`
-with an empty HOME on tree 27307f8, build folder
+with an empty HOME on tree cedc3fb, build folder
 `build/signoff/ikaria/spec/BENCH/RUN`), with the bridge and limiter drawn and
 extracted by Magic (capacitance only, each device's fingers merged by
 layout/merge_fingers.py) and the other blocks as schematics with estimated
@@ -45,43 +45,46 @@ stay unmet and are listed in `signoff/pending`.
 
 | row | limit | worst figure | run | from |
 |---|---|---|---|---|
-| main_typical | at most 50 mV | 0.534 mV | rf, tt, 0 dBm | extracted core |
+| main_typical | at most 50 mV | 0.531 mV | rf, tt, 0 dBm | extracted core |
 | main_corners | at most 50 mV | 1.05 mV | rf, fast_hot, 0 dBm | extracted core |
-| regulation | at most 50 mV | 1.14 mV (1.11 mV at +10 dBm, fast_hot) | rf, fast_hot, -6 dBm | extracted core |
-| regulation_mismatch | at most 50 mV | 2.50 mV | rf, tt, -6 dBm, sample 4 of 8 | extracted core |
+| regulation | at most 50 mV | 1.14 mV (1.05 mV at +10 dBm, fast_hot) | rf, fast_hot, -6 dBm | extracted core |
+| regulation_mismatch | at most 50 mV | 5.09 mV | rf, tt, -6 dBm, sample 7 of 8 | extracted core |
 | clamp | at most 1.32 V | 1.261 V | rf, slow_cold, +10 dBm | extracted core |
-| clamp_mismatch | at most 1.32 V | 1.268 V | rf, tt, +10 dBm, sample 7 of 8 | extracted core |
-| limiter_phase_margin | at least 45 deg | 54.4 deg | limiter_loop, fast_hot, 10 uA | extracted limiter |
+| clamp_mismatch | at most 1.32 V | 1.262 V | rf, tt, +10 dBm, sample 8 of 8 | extracted core |
+| limiter_phase_margin | at least 45 deg | 53.7 deg | limiter_loop, fast_hot, 10 uA | extracted limiter, broken at the shunt's gate |
 | efficiency | at least 15 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
 | efficiency_stretch | at least 20 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
 | ldo_phase_margin | at least 45 deg | 78.1 deg | ldo_loop, fast_hot, no extra load | schematic |
 | reset_rise | 0.85 to 0.95 V | 0.900 to 0.901 V | por, all three corners | schematic |
 | reset_hysteresis | at least 40 mV | 63.4 mV | por, fast_hot | schematic |
-| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.904 V, all 30 samples | por, tt, 30 samples | schematic |
-| reset_hysteresis_mismatch | at least 40 mV | 63.1 mV, all 30 samples | por, tt, sample 9 | schematic |
+| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.905 V, all 30 samples | por, tt, 30 samples | schematic |
+| reset_hysteresis_mismatch | at least 40 mV | 63.2 mV, all 30 samples | por, tt, sample 10 | schematic |
 | startup | at most 100 us | 1.79 us | startup, slow_cold | schematic |
 | quiescent | at most 8 uA | 3.97 uA | iq, tt | schematic |
 | readback | at most 20 mV | 1.49 mV | readback, tt, leg 2 | schematic |
-| regulation_model | at most 50 mV | 0.608 mV | model, fast_hot | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
-| model_agreement | at most 40 mV | 1.33 mV | model_agreement, fast_hot | model against the extracted core at -6, -1 and +4 dBm |
+| regulation_model | at most 50 mV | 0.609 mV | model, fast_hot | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
+| model_agreement | at most 40 mV | 1.80 mV | model_agreement, fast_hot | model against the extracted core at -6, -1 and +4 dBm |
 | logic_bench | 0 mismatches | 0 | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
 | flow_violations | 0 | 0 | flow | stock flow |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 5.348 ns, 5.739 ns | flow | stock flow, 5% derate |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 4.338 ns, 4.136 ns | flow | stock flow, 5% derate |
-| carrier_step (own) | at most 1.32 V | 1.311 V | rf_step, fast_hot | extracted core |
-| carrier_step_rail (own) | at least 1.10 V | 1.257 V | rf_step, slow_cold | extracted core |
+| carrier_step (own) | at most 1.32 V | 1.313 V | rf_step, fast_hot | extracted core |
+| carrier_step_rail (own) | at least 1.10 V | 1.260 V | rf_step, slow_cold | extracted core |
 | cold_start_release (own) | at most 100 us | 8.99 us (7.45 us at tt, 4.52 us at fast_hot) | rf_start, slow_cold | extracted core |
 | cold_start_regulation (own) | at most 50 mV | 1.97 mV (1.20 mV at tt, 1.33 mV at fast_hot) | rf_start, slow_cold | extracted core |
-| power_step_up (own) | at most 50 mV | 9.66 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
+| power_step_up (own) | at most 50 mV | 9.75 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
 | power_step_up_clamp (own) | at most 1.32 V | 1.309 V | rf_power_step, slow_cold, +10 dBm | extracted core |
-| power_step_down (own) | at most 50 mV | 8.62 mV | rf_power_step, slow_cold, -6 dBm | extracted core |
-| power_step_down_clamp (own) | at most 1.32 V | 1.271 V | rf_power_step, tt, -6 dBm | extracted core |
-| **device_stress (own)** | at most 1.5 V | **2.146 V, unmet** (2.047 V at tt, 1.931 V at fast_hot) | rf, slow_cold, +10 dBm | extracted core |
-| **port_limiting_tt (own)** | at most 1.764 V (the -6 dBm figure) | **2.047 V, unmet** | rf, tt, +10 dBm | extracted core |
-| **port_limiting_slow_cold (own)** | at most 1.862 V (the -6 dBm figure) | **2.146 V, unmet** | rf, slow_cold, +10 dBm | extracted core |
-| **port_limiting_fast_hot (own)** | at most 1.674 V (the -6 dBm figure) | **1.931 V, unmet** | rf, fast_hot, +10 dBm | extracted core |
-| **carrier_step_vreg (own)** | at most 1.05 V | **1.151 V, unmet** (1.132 V at tt, 1.055 V at fast_hot) | rf_step, slow_cold | extracted core |
+| power_step_down (own) | at most 50 mV | 8.43 mV | rf_power_step, slow_cold, -6 dBm | extracted core |
+| power_step_down_clamp (own) | at most 1.32 V | 1.261 V | rf_power_step, slow_cold, -6 dBm | extracted core |
+| limiter_phase_margin_between (own) | at least 45 deg | 50.5 deg | limiter_loop, fast_hot, 0.3 mA (3 mA: 64.5 deg, slow_cold) | extracted limiter, broken at the shunt's gate |
+| limiter_ring (own) | at most 0.1 | 0.00031 | limiter_loop, tt, 1 mA | extracted limiter |
+| clamp_ring (own) | at most 1 mV | 0.078 mV | rf, tt, +10 dBm | extracted core |
+| **device_stress (own)** | at most 1.5 V | **2.148 V, unmet** (2.048 V at tt, 1.933 V at fast_hot) | rf, slow_cold, +10 dBm | extracted core |
+| **port_limiting_tt (own)** | at most 1.764 V (the -6 dBm figure) | **2.048 V, unmet** | rf, tt, +10 dBm | extracted core |
+| **port_limiting_slow_cold (own)** | at most 1.862 V (the -6 dBm figure) | **2.148 V, unmet** | rf, slow_cold, +10 dBm | extracted core |
+| **port_limiting_fast_hot (own)** | at most 1.674 V (the -6 dBm figure) | **1.933 V, unmet** | rf, fast_hot, +10 dBm | extracted core |
+| **carrier_step_vreg (own)** | at most 1.05 V | **1.162 V, unmet** (1.149 V at tt, 1.065 V at fast_hot) | rf_step, slow_cold | extracted core |
 | **cold_start_clamp (own)** | at most 1.32 V | **1.345 V, unmet** (1.314 V at tt and 1.301 V at fast_hot, met) | rf_start, slow_cold | extracted core |
 | sensitivity (stretch, gates nothing) | at most 50 mV | 266 mV, missed (95.4 mV at tt, 5.50 mV at fast_hot) | rf, slow_cold, -10 dBm | extracted core |
 
@@ -95,14 +98,11 @@ recorded attempts each (doc/attempts/). The port_limiting rows share
 device_stress's attempts, whose best met two of their three bounds and was
 stopped for its loop, so they are not marked out of reach.
 
-Against the CI run of 2026-12-25 (tree 12e2f82) the start-up figures at
-slow_cold moved: carrier_step_vreg from 1.230 to 1.151 V, cold_start_clamp
-from 1.358 to 1.345 V and the release from 8.56 to 8.99 us. An rf_step run at
-slow_cold on this tree with the LDO's earlier four 129.1 um plates in place of
-today's twelve (signoff sim, 2026-12-26) gave 1.220 V, so the move comes with
-the new plates, although their capacitance differs by about 0.1 pF. At
-slow_cold VREG still follows the rail at the end of the 2 us step, and its
-peak depends on when the LDO's amplifier takes hold, which small changes move.
+At slow_cold VREG still follows the rail at the end of the 2 us carrier step,
+and its peak depends on when the LDO's amplifier takes hold, which small
+changes move: carrier_step_vreg read 1.230 V in the CI run of tree 12e2f82,
+1.151 V with the LDO's twelve output plates (tree 27307f8) and 1.162 V with
+the limiter's replica current limited (tree cedc3fb).
 
 The six unmet rows come in three groups. Each port of the bridge peaks at the
 rail plus the upper leg's drop, so the bridge devices see 1.67 to 1.86 V at
@@ -120,12 +120,13 @@ overshoots at slow_cold when the limiter's hold lets go
 The drawn blocks have their own configurations, signoff/bridge.toml and
 signoff/limiter.toml, each with DRC, LVS, extraction, one row on the block
 alone and our own check of two kit rules (layout/rules.py): the bridge
-rectifies 0.799 V at slow_cold into 5 kohm from a 2.0 V drive (row
-rectified, at least 0.78 V), and the limiter sinks 1 mA at 1.258 to 1.259 V
-(row clamp_1ma). The drawn bridge is 310.7 x 457.1 um and loads each port
-with 50 fF of wiring; the drawn limiter covers 9,533 um2. `signoff run
---release` ended SIGNOFF PASS on both (2026-12-25, tree 0635ba5, which
-differs from the CI run's tree in documents only).
+rectifies 0.799 V at slow_cold into 5 kohm from a 2.0 V drive (row rectified,
+at least 0.78 V), and the limiter sinks 1 mA at 1.259 to 1.260 V (row
+clamp_1ma). The drawn bridge is 310.7 x 457.1 um and loads each port with 50
+fF of wiring; the drawn limiter covers 9,533 um2. `signoff run --release`
+ended SIGNOFF PASS on the bridge (2026-12-25, tree 0635ba5, whose drawn bridge
+and schematic are today's) and on the limiter (2026-12-26, tree cedc3fb, in
+the CI run's clean clone).
 
 `signoff run --release signoff/ikaria.toml` was last run on 2026-12-25 (tree
 c45a8b6), when the port_limiting rows were still marked out of reach, and
@@ -167,41 +168,39 @@ run of 2026-12-25 took 74 minutes on two cores.
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME (`time bash .ci/run`, tree
-27307f8, 2026-12-26, 8 cores and no other work on the machine) passed in
-26 min 22 s of wall time and 156.0 CPU-minutes (user 154.9 plus sys 1.1):
-unit tests 349 passed, then signoff/bridge.toml SIGNOFF PASS,
+cedc3fb, 2026-12-26, 8 cores and no other work on the machine) passed in
+24 min 49 s of wall time and 146.7 CPU-minutes (user 145.5 plus sys 1.2):
+unit tests 398 passed, then signoff/bridge.toml SIGNOFF PASS,
 signoff/ikaria.toml SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS. That
-is within the hard bound of 160 CPU-minutes by 4 CPU-minutes and over the
+is within the hard bound of 160 CPU-minutes by 13 CPU-minutes and over the
 aims of 100 CPU-minutes and 20 minutes, which stand in signoff/pending
-(ci_cpu_minutes). An earlier clean-clone run of the same benches and circuit
-(tree 5ab4c9b, the same day, before a restart of the machine; the commits
-since change tests, comments and documents only) took 128.3 CPU-minutes and
-21 min 37 s and gave the same figures to the last digit, so each bench cost
-about 1.22 times as much on the later run: the machine's speed moves the
-total by a fifth. doc/ci_budget.md gives what was measured to get here and
-the price of the reader-field runs.
+(ci_cpu_minutes). Two earlier clean-clone runs of the benches before this
+change, whose figures agreed to the last digit, took 128.3 CPU-minutes (tree
+5ab4c9b) and 156.0 CPU-minutes (tree 27307f8, after a restart of the
+machine), so the machine's speed alone moves the total by a fifth. doc/ci_budget.md gives what
+was measured to get here and the price of the reader-field runs.
 
-Each bench of signoff/ikaria.toml in the run of tree 27307f8, from the times
+Each bench of signoff/ikaria.toml in the run of tree cedc3fb, from the times
 of its run folders. Every ngspice run is one thread and no more runs than
 cores ran at once, so a run's wall time is close to its CPU time.
 
 | bench | runs | CPU-minutes | longest run (wall) | carrier simulated | CPU-seconds a simulated microsecond |
 |---|---|---|---|---|---|
-| rf | 28 | 55.2 | 2.9 min (tt, -6 dBm, sample 8) | 58.1 us (2.5 us near -6 dBm, 1.8 us elsewhere) | 57 |
-| rf_start | 3 | 32.5 | 14.4 min (slow_cold) | 38.5 us (7.5, 14 and 17 us) | 51 |
-| rf_power_step | 4 | 21.7 | 7.3 min (slow_cold, down to -6 dBm) | 24 us (4 us up, 8 us down) | 54 |
-| model_agreement | 3 | 16.9 | 5.7 min (fast_hot) | 18.3 us, with the model's block runs and fit | 55 at most |
-| por | 33 | 9.8 | 0.3 min | 1.1 ms of pad ramp at a 100 ns step | |
-| rf_step | 3 | 5.5 | 1.9 min (slow_cold) | 6 us | 55 |
+| rf | 28 | 49.3 | 2.2 min (slow_cold, -6 dBm) | 58.1 us (2.5 us near -6 dBm, 1.8 us elsewhere) | 51 |
+| rf_start | 3 | 31.6 | 13.7 min (slow_cold) | 38.5 us (7.5, 14 and 17 us) | 49 |
+| rf_power_step | 4 | 20.6 | 6.8 min (tt, down to -6 dBm) | 24 us (4 us up, 8 us down) | 52 |
+| model_agreement | 3 | 16.1 | 5.5 min (slow_cold) | 18.3 us, with the model's block runs and fit | 53 at most |
+| por | 33 | 9.9 | 0.4 min | 1.1 ms of pad ramp at a 100 ns step | |
+| rf_step | 3 | 5.7 | 1.9 min (tt) | 6 us | 57 |
 | efficiency | 1 | 2.5 | 2.5 min | 3 us | 50 |
-| model | 3 | 1.1 | 0.4 min (slow_cold) | block runs, fit and model runs | |
-| flow | 1 | 0.6 | 0.6 min | | |
-| limiter_loop, ldo_loop, readback, startup, iq, logic | 35 | 1.4 | 0.2 min | | |
-| all benches | 114 | 147.3 | | | |
+| model | 3 | 0.9 | 0.3 min (slow_cold) | block runs, fit and model runs | |
+| flow | 1 | 0.7 | 0.7 min | | |
+| limiter_loop, ldo_loop, readback, startup, iq, logic | 41 | 1.6 | 0.1 min | 3.3 us of current-fed rail in each of the 3 ringing runs | |
+| all benches | 120 | 138.9 | | | |
 
 The rest (signoff/bridge.toml and signoff/limiter.toml, the unit tests, the
 builds, DRC, LVS, extraction and the planted faults) took the remaining
-8.7 CPU-minutes. The runs near -6 dBm are the longest of the rf bench,
+7.8 CPU-minutes. The runs near -6 dBm are the longest of the rf bench,
 because the limiter settles slowly there (doc/failures.md).
 
 ## Layout of the project

@@ -9,9 +9,12 @@ model's evaluation and another 18% in the maths library that it calls, so the
 cost of a run is close to proportional to the carrier time it simulates. On
 this machine that was 42 to 48 CPU-seconds a simulated microsecond in the
 clean-clone CI run of tree 5ab4c9b and 50 to 57 in the run of tree 27307f8
-after a restart of the machine, with the same benches and circuit (README).
-The machine's speed alone thus moves the total by a fifth, from 128.3 to
-156.0 CPU-minutes.
+after a restart of the machine, with the same benches and circuit. The
+machine's speed alone thus moves the total by a fifth, from 128.3 to
+156.0 CPU-minutes. The run of tree cedc3fb, whose limiter_loop breaks the
+loop by double injection at five shunt currents and runs the ringing
+transient at 1 mA (0.8 CPU-minutes for its 15 runs), took 146.7 CPU-minutes
+at 49 to 57 CPU-seconds a simulated microsecond (README).
 
 ## Candidates
 
@@ -63,8 +66,8 @@ run of tree 27307f8 each figure in the last column is 1.24 times as large.
 | device_stress_low and device_soa | -6 and +10 dBm | none: rf, rf_step, rf_power_step, rf_start and rf_dip print the figures | 0 |
 
 That is about 86 CPU-minutes on top of the 128 of tree 5ab4c9b, or about
-107 on top of the 156 of tree 27307f8, more than the hard bound of 160
-allows either way. Two places can give the room. The dip can follow the rf
+107 on top of the 156 of tree 27307f8 or 147 of tree cedc3fb, more than the
+hard bound of 160 allows either way. Two places can give the room. The dip can follow the rf
 bench's measuring window in the same run, so that the rf runs at 0 and
 +10 dBm at each corner serve the dip rows too and their six lead-ins of
 1.8 us (about 8 CPU-minutes) are not paid twice. And a limiter whose summing

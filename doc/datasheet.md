@@ -105,8 +105,8 @@ over the mismatch samples where a row has them. "Extracted" means the bridge
 and limiter from their drawn layout (capacitance only) with the other blocks
 as schematics with estimated wire loads; "schematic" means every block as a
 schematic. The run names the bench, corner and parameters of the worst figure
-in the clean-clone CI run of 2026-12-26 (tree 27307f8) that the README lists;
-the earlier run of tree 5ab4c9b gave the same figures. The bridge and limiter
+in the clean-clone CI run of 2026-12-26 (tree cedc3fb) that the README lists.
+The bridge and limiter
 are simulated from Magic's extraction with each device's fingers merged into
 one (layout/merge_fingers.py).
 
@@ -115,28 +115,31 @@ one (layout/merge_fingers.py).
 | VREG error | 10 uA load, 0 dBm, tt | at most 50 mV | 0.53 mV | extracted | rf, tt, 0 dBm |
 | VREG error | 10 uA load, 0 dBm, every corner | at most 50 mV | 1.05 mV | extracted | rf, fast_hot, 0 dBm |
 | VREG error | 10 uA load, -6 and +10 dBm, every corner | at most 50 mV | 1.14 mV | extracted | rf, fast_hot, -6 dBm |
-| VREG error | as above, 8 mismatch samples | at most 50 mV | 2.50 mV | extracted | rf, tt, -6 dBm, sample 4 |
+| VREG error | as above, 8 mismatch samples | at most 50 mV | 5.09 mV | extracted | rf, tt, -6 dBm, sample 7 |
 | VRECT peak | +10 dBm, every corner | at most 1.32 V | 1.261 V | extracted | rf, slow_cold, +10 dBm |
 | efficiency | -6 dBm, LDO off, 20 kohm, match loss counted | at least 15% | 24.6% | extracted | efficiency, tt, -6 dBm |
-| limiter phase margin | 10 uA, 1 mA, 8 mA of shunt current | at least 45 deg | 54.4 deg | extracted | limiter_loop, fast_hot, 10 uA |
+| limiter phase margin | 10 uA, 1 mA, 8 mA of shunt current, loop broken at the shunt's gate | at least 45 deg | 53.7 deg | extracted | limiter_loop, fast_hot, 10 uA |
+| limiter phase margin | 0.3 and 3 mA of shunt current | at least 45 deg | 50.5 deg | extracted | limiter_loop, fast_hot, 0.3 mA |
+| limiter ringing | rail fed with 1 mA of shunt current, stepped by 5%: swing in the third microsecond over the first | at most 0.1 | 0.0003 | extracted | limiter_loop, tt, 1 mA |
 | LDO phase margin | 0 to 20 uA beyond divider and reset | at least 45 deg | 78.1 deg | schematic | ldo_loop, fast_hot, no extra load |
-| reset rise | untrimmed | 0.85 to 0.95 V | 0.900 to 0.901 V (0.895 to 0.904 V in 30 samples) | schematic | por, every corner; por, tt, 30 samples |
-| reset hysteresis | untrimmed | at least 40 mV | 63.4 mV (63.1 mV in 30 samples) | schematic | por, fast_hot; por, tt, sample 9 |
+| reset rise | untrimmed | 0.85 to 0.95 V | 0.900 to 0.901 V (0.895 to 0.905 V in 30 samples) | schematic | por, every corner; por, tt, 30 samples |
+| reset hysteresis | untrimmed | at least 40 mV | 63.4 mV (63.2 mV in 30 samples) | schematic | por, fast_hot; por, tt, sample 10 |
 | start-up | reset release after the pad ramp | at most 100 us | 1.79 us | schematic | startup, slow_cold |
 | quiescent current | DC force at 1.2 V | at most 8 uA | 3.97 uA | schematic | iq, tt |
 | leg readback | 10 uA forced, every leg | at most 20 mV | 1.49 mV | schematic | readback, tt, leg 2 |
-| VRECT peak on arrival | carrier to +10 dBm on an empty store | at most 1.32 V | 1.311 V | extracted | rf_step, fast_hot |
-| VREG peak on arrival | carrier to +10 dBm on an empty store | at most 1.05 V | 1.151 V, not met | extracted | rf_step, slow_cold |
+| VRECT peak on arrival | carrier to +10 dBm on an empty store | at most 1.32 V | 1.313 V | extracted | rf_step, fast_hot |
+| VREG peak on arrival | carrier to +10 dBm on an empty store | at most 1.05 V | 1.162 V, not met | extracted | rf_step, slow_cold |
 | reset release from an empty store | -6 dBm, 1 us rise | at most 100 us | 8.99 us | extracted | rf_start, slow_cold |
 | VREG error after the start | -6 dBm from an empty store, last microsecond | at most 50 mV | 1.97 mV | extracted | rf_start, slow_cold |
 | VRECT peak through the start | -6 dBm from an empty store | at most 1.32 V | 1.345 V, not met (1.314 V at tt, 1.301 V at fast_hot) | extracted | rf_start, slow_cold |
-| VREG through a carrier step | -6 to +10 dBm and back in 1 us | at most 50 mV | 9.66 mV | extracted | rf_power_step, slow_cold, up |
+| VREG through a carrier step | -6 to +10 dBm and back in 1 us | at most 50 mV | 9.75 mV | extracted | rf_power_step, slow_cold, up |
 | VRECT peak through a carrier step | -6 to +10 dBm and back in 1 us | at most 1.32 V | 1.309 V | extracted | rf_power_step, slow_cold, up |
-| VREG error, model | 10 uA load, -6 to +10 dBm in 1 dB steps | at most 50 mV | 0.608 mV | model | model, fast_hot |
-| VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 1.33 mV | model and extracted | model_agreement, fast_hot |
-| device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.146 V, not met | extracted | rf, slow_cold, +10 dBm |
+| VRECT swing, one carrier period's mean, about its trend | +10 dBm, last 0.5 us | at most 1 mV | 0.078 mV | extracted | rf, tt, +10 dBm |
+| VREG error, model | 10 uA load, -6 to +10 dBm in 1 dB steps | at most 50 mV | 0.609 mV | model | model, fast_hot |
+| VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 1.80 mV | model and extracted | model_agreement, fast_hot |
+| device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.148 V, not met | extracted | rf, slow_cold, +10 dBm |
 | device voltage | -6 dBm | | 1.674 to 1.863 V | extracted | rf, every corner, -6 dBm |
-| device voltage | +10 dBm against -6 dBm at the same corner | no higher | 0.26 to 0.28 V higher, not met | extracted | rf, every corner |
+| device voltage | +10 dBm against -6 dBm at the same corner | no higher | 0.26 to 0.29 V higher, not met | extracted | rf, every corner |
 | VREG error, stretch | 10 uA load, -10 dBm | at most 50 mV | 266 mV, not met | extracted | rf, slow_cold, -10 dBm |
 
 The device voltage is the largest voltage between two terminals of any bridge
@@ -157,7 +160,7 @@ the rail up while the LDO's amplifier is still coming out of its start
 overshoots at slow_cold when the limiter's hold lets go, because the shunt
 gate must still charge its Miller capacitor to the working level
 (doc/attempts/cold_start_clamp.md). An integrator should allow for VREG up to
-1.15 V (1.13 V at typical) for about a microsecond on a strong carrier's
+1.16 V (1.15 V at typical) for about a microsecond on a strong carrier's
 arrival.
 
 ## Typical curves
