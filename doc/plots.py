@@ -237,7 +237,8 @@ def loop_plot(runs, provenance, out):
             grid[row, column].grid(alpha=0.3)
     grid[0, 0].set_ylabel("|T| (dB)")
     grid[1, 0].set_ylabel("phase of T (deg)")
-    caption = provenance.caption(folders, "LDO loop schematic; limiter loop with bridge and limiter extracted (C only)")
+    caption = provenance.caption(folders, "LDO loop schematic; limiter loop broken at the shunt's gate by double "
+                                          "injection, with bridge and limiter extracted (C only)")
     finish(figure, out / "loops.png", caption, notes)
 
 
