@@ -170,7 +170,10 @@ The plots are drawn by doc/plots.py and doc/layout_plots.py from the runs of
 bridge and limiter are extracted in every plot of a simulation. The curves
 below come from the run of 2026-12-25 on tree e64054e
 (build/datasheet/tree.txt), in which every level from -10 to +10 dBm passed
-its settled check.
+its settled check. plots/loops.png and plots/layout_limiter.png were drawn
+again on 2026-12-26 for the limiter as it is now, the loops from a run of the
+datasheet's block benches alone (por, ldo_loop and limiter_loop at the three
+corners, tree af33139).
 
 | plot | shows | run |
 |---|---|---|
