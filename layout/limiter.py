@@ -267,7 +267,7 @@ def pmos_row(draw, layout):
     # input pair, common-centroid ABBA: M1 (tap, A) outside, M2 (vref, B) inside, sources shared
     x = mos(draw, layout, "pmos", x, y, 32, 2, ["d1", "tail", "gate", "tail", "d1"],
             ["tap", "vref", "vref", "tap"], False, ng=4) + 1.0
-    # shunt replica mirror into the tail
+    # shunt replica mirror, into the tail through its limiting resistor
     x = mos(draw, layout, "pmos", x, y, 2, 0.5, ["repl", "vrect"], ["repl"], False) + 1.0
     x = mos(draw, layout, "pmos", x, y, 2, 0.5, ["rlim", "vrect"], ["repl"], False) + 1.0
     # up boost: tail, pair and the gain of 4 into the tail
@@ -399,7 +399,6 @@ def replica_limit(draw, layout, y, right):
         draw.box("Metal1", head - 0.13, y + 0.02, head + 0.13, y + 0.48)
         draw.stack("Metal1", "Metal4", head - 0.3, y + 0.48, head + 0.3, y + 1.08)
         draw.riser(net, head, y + 0.78)
-    return x
 
 
 def main(path):
