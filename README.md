@@ -174,7 +174,10 @@ unit tests 398 passed, then signoff/bridge.toml SIGNOFF PASS,
 signoff/ikaria.toml SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS. That
 is within the hard bound of 160 CPU-minutes by 13 CPU-minutes and over the
 aims of 100 CPU-minutes and 20 minutes, which stand in signoff/pending
-(ci_cpu_minutes). Two earlier clean-clone runs of the benches before this
+(ci_cpu_minutes). A second clean-clone run on tree 678fa1f, which differs in
+documents, plots and comments only, gave the same figures and took 156.1
+CPU-minutes (user 154.8 plus sys 1.3) and 26 min 57 s later the same day, 4
+under the bound. Two earlier clean-clone runs of the benches before this
 change, whose figures agreed to the last digit, took 128.3 CPU-minutes (tree
 5ab4c9b) and 156.0 CPU-minutes (tree 27307f8, after a restart of the
 machine), so the machine's speed alone moves the total by a fifth. doc/ci_budget.md gives what
