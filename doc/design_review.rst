@@ -409,3 +409,9 @@ findings are all that covers them.
      - high
      - 21 kohm holds that current to 4 to 10 uA.
      - limiter_phase_margin, limiter_phase_margin_between, limiter_ring
+   * - LR15. LDO loop broken at its sense pin
+     - Broken at the pass gate: as low as 29.7 deg, the capacitor's loop through
+       a 6 to 9 uS cascode.
+     - high
+     - None built. Both fixes tried slowed the cold start.
+     - ldo_phase_margin, ldo_phase_margin_rail (pending)

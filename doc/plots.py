@@ -214,15 +214,15 @@ def loop_plot(runs, provenance, out):
     for column, (bench, parameter, label, legend) in enumerate(benches):
         folder = runs / "blocks" / "spec" / bench
         folders.append(folder)
-        runs_at = curves.bench_runs(folder, parameter)
+        # ldo_loop also runs at the ends of the rail (ldo_phase_margin_rail)
+        runs_at = curves.bench_runs(folder, parameter, skip=("vdd",))
         sweep = curves.sweep(runs_at, ["phase_margin_deg", "unity_gain_hz"])
         notes += [f"Note: {label} at {parameter} {value:g} left out, {reason}" for value, reason in sweep.failed.items()]
         print(f"{bench}, tt")
         for value, margin, unity, run in zip(sweep.values, sweep["phase_margin_deg"], sweep["unity_gain_hz"],
                                              sweep.runs):
             print(f"  {parameter} {value:g}: phase margin {margin:.1f} deg at {unity:.4g} Hz")
-            data = run.folder / "loop.dat"
-            freq, gain_db, phase = curves.bode(data if data.is_file() else run.folder)
+            freq, gain_db, phase = curves.bode(run.folder)
             grid[0, column].semilogx(freq, gain_db, label=f"{legend(value)}, PM {margin:.0f} deg")
             grid[1, column].semilogx(freq, phase)
         rows, spread = curves.corner_table(runs_at, ["phase_margin_deg"])
@@ -237,8 +237,8 @@ def loop_plot(runs, provenance, out):
             grid[row, column].grid(alpha=0.3)
     grid[0, 0].set_ylabel("|T| (dB)")
     grid[1, 0].set_ylabel("phase of T (deg)")
-    caption = provenance.caption(folders, "LDO loop schematic; limiter loop broken at the shunt's gate by double "
-                                          "injection, with bridge and limiter extracted (C only)")
+    caption = provenance.caption(folders, "loops broken by double injection, the LDO's at its pass gate (schematic), "
+                                          "the limiter's at the shunt's gate, with bridge and limiter extracted (C only)")
     finish(figure, out / "loops.png", caption, notes)
 
 

@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import minimize_scalar
 
 from measure.data import MeasureError, read_columns
-from measure.loop import double_injection_gain, loop_gain, magnitude_and_phase
+from measure.loop import double_injection_gain, magnitude_and_phase
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NOTE_LINE = re.compile(r"^(measure|bench)\.\w+: ")
@@ -77,11 +77,13 @@ def read_run(folder):
     return Run(folder, figures, notes)
 
 
-def bench_runs(bench_folder, parameter=None):
+def bench_runs(bench_folder, parameter=None, skip=()):
     """Runs of one bench, keyed by (corner, parameter value) or by corner.
 
     Run folders are named CORNER or CORNER_PARAMETER_VALUE; a folder that
-    does not fit (a mismatch sample, another parameter) is an error.
+    does not fit (a mismatch sample, another parameter) is an error, except
+    one that ends in _NAME_VALUE for a NAME in skip, the runs of another row
+    at a second parameter, which is left out.
     """
     bench_folder = Path(bench_folder)
     if not bench_folder.is_dir():
@@ -91,7 +93,10 @@ def bench_runs(bench_folder, parameter=None):
     else:
         pattern = re.compile(rf"^(?P<corner>[a-z][a-z0-9_]*?)_{re.escape(parameter)}_(?P<value>{NUMBER})$")
     runs = {}
+    skipped = [re.compile(rf"_{re.escape(name)}_{NUMBER}$") for name in skip]
     for folder in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
+        if any(other.search(folder.name) for other in skipped):
+            continue
         match = pattern.match(folder.name)
         if not match:
             raise MeasureError(f"{folder} is not a run folder of the form expected")
@@ -213,19 +218,12 @@ def corner_table(runs, names):
     return rows, {name: extremes(rows, name) for name in names}
 
 
-def bode(path):
-    """(frequency, |T| in dB, phase of T in degrees) of a loop bench, with the input
-    checks of the phase-margin measure.
-
-    path is a loop.dat of a series injection, or the folder of a run broken by
-    double injection, which holds loop_v.dat and loop_i.dat.
-    """
-    path = Path(path)
-    if path.is_dir():
-        freq, gain = double_injection_gain(path / "loop_v.dat", path / "loop_i.dat")
-    else:
-        freq, returned_re, returned_im, sense_re, sense_im = read_columns(path, 4)
-        gain = loop_gain(returned_re + 1j * returned_im, sense_re + 1j * sense_im)
+def bode(folder):
+    """(frequency, |T| in dB, phase of T in degrees) of a loop broken by double
+    injection, from the run folder that holds loop_v.dat and loop_i.dat, with
+    the input checks of the phase-margin measure."""
+    folder = Path(folder)
+    freq, gain = double_injection_gain(folder / "loop_v.dat", folder / "loop_i.dat")
     freq, magnitude, phase = magnitude_and_phase(freq, gain)
     return freq, 20 * np.log10(magnitude), phase
 

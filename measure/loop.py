@@ -1,22 +1,18 @@
-"""Phase and gain margins of a loop broken by a series voltage source.
+"""Phase and gain margins of a loop broken by double injection.
 
-The bench puts an AC source in series between the returned node and the
-sense input, so the sense node carries the injection and the loop gain is
-T = -V(returned) / V(sense).  Usage: python3 -m measure.loop [FILE]
-The deck's run.log beside FILE must hold no operating-point message.
-
-Where the broken node also sees a load that the returned side drives, the
-series injection alone is not the loop gain, and double_injection combines
-it with a shunt current injection at the same break.
+The bench breaks the loop with a series voltage source between the returned
+node and the sense node, and a shunt current source into the sense node.
+With the series source driving, Tv = -V(returned) / V(sense); with the shunt
+source driving, Ti is the ratio of the currents that the two sides draw.
+double_injection combines them into the loop gain. bench.loop runs the deck.
 """
 
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.data import MeasureError, emit, read_columns, run, run_dir
+from measure.data import MeasureError, read_columns
 
 
 def loop_gain(returned, sense):
@@ -80,14 +76,17 @@ def phase_margin(freq, gain):
 
     Every crossing of |T| = 1 counts, down or up, so a loop whose gain peaks
     back above one is judged at its worst crossing. The margin is 180 deg plus
-    the unwrapped phase, which starts within 90 deg of zero.
+    the unwrapped phase, which starts within 90 deg of zero, taken into
+    -180 to 180 deg: a phase that has risen through +180 deg (a resonance
+    can turn it that way) is as far from -180 deg as its image 360 deg lower.
     """
     freq, magnitude, phase = magnitude_and_phase(freq, gain)
     if np.all(magnitude >= 1):
         raise MeasureError("loop gain never falls below one")
     log_f = np.log10(freq)
     crossings = _crossings(log_f, np.log10(magnitude), lambda low, high: [0.0], phase)
-    margins = [(180 + crossing_phase, 10 ** crossing_log_f) for crossing_log_f, crossing_phase in crossings]
+    margins = [((360 + crossing_phase) % 360 - 180, 10 ** crossing_log_f)
+               for crossing_log_f, crossing_phase in crossings]
     return min(margins)
 
 
@@ -162,15 +161,3 @@ def double_injection_gain(voltage_path, current_path):
 def double_injection_figures(voltage_path, current_path):
     """Figures of a loop broken by double injection, from its two runs' files."""
     return figures(*double_injection_gain(voltage_path, current_path))
-
-
-def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else run_dir() / "loop.dat"
-    check_log(path.parent / "run.log")
-    freq, ret_re, ret_im, sense_re, sense_im = read_columns(path, 4)
-    for name, value in figures(freq, loop_gain(ret_re + 1j * ret_im, sense_re + 1j * sense_im)).items():
-        emit(name, value)
-
-
-if __name__ == "__main__":
-    run("measure.loop", main)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from bench.loop import break_net, deck_text, ringing_run
@@ -120,3 +122,12 @@ def test_a_ringing_run_on_an_unknown_parameter_fails():
 def test_a_ringing_run_at_a_garbled_value_fails():
     with pytest.raises(MeasureError, match="not a number"):
         ringing_run("ishunt=1mA", {"ishunt": 1e-3})
+
+
+def test_the_regulator_breaks_at_its_pass_gate_alone():
+    # both of its loops, through the divider and through the compensation
+    # capacitor's cascode, close at the pass device's gate
+    text = (Path(__file__).resolve().parent.parent / "circuit" / "ldo.spice").read_text()
+    _, copy = broken(text, block="ldo")
+    moved = [line.split()[0] for line in copy[1:] if "gate_load" in line.split()]
+    assert moved == ["xmpass"]

@@ -83,6 +83,19 @@ def test_bench_folder_missing_or_foreign_run_fails(tmp_path):
         curves.bench_runs(tmp_path / "rf", "pin_dbm")
 
 
+def test_runs_of_a_second_parameter_are_skipped_only_when_named(tmp_path):
+    post_log(tmp_path / "ldo_loop" / "tt_iload_1e-05", "phase_margin_deg = 36.8\n")
+    post_log(tmp_path / "ldo_loop" / "tt_iload_1e-05_vdd_1.32", "phase_margin_deg = 35.4\n")
+    post_log(tmp_path / "ldo_loop" / "tt_iload_2e-05", "phase_margin_deg = 33.7\n")
+    runs = curves.bench_runs(tmp_path / "ldo_loop", "iload", skip=("vdd",))
+    assert sorted(runs) == [("tt", 1e-05), ("tt", 2e-05)]
+    assert runs[("tt", 1e-05)].figures["phase_margin_deg"] == 36.8
+    with pytest.raises(MeasureError):
+        curves.bench_runs(tmp_path / "ldo_loop", "iload")
+    with pytest.raises(MeasureError):
+        curves.bench_runs(tmp_path / "ldo_loop", "iload", skip=("temp",))
+
+
 def test_sweep_at_a_corner_without_runs_fails():
     with pytest.raises(MeasureError):
         curves.sweep(curves.bench_runs(CASES / "rf", "pin_dbm"), ["vrect_mean_v"], corner="slow_cold")
@@ -166,28 +179,14 @@ def test_table_with_a_failed_run_fails(tmp_path):
 
 # loop gain and the model sweep's table
 
-def test_bode_of_a_known_loop(tmp_path):
-    freq = np.logspace(1, 8, 141)
-    gain = 1000 / ((1 + 1j * freq / 100) * (1 + 1j * freq / 1e6))
-    sense = np.ones_like(gain)
-    returned = -gain * sense
-    write(tmp_path / "loop.dat", freq, returned.real, returned.imag, sense.real, sense.imag)
-    found, magnitude_db, phase = curves.bode(tmp_path / "loop.dat")
-    at_1k = np.argmin(np.abs(found - 1e3))
-    assert magnitude_db[0] == pytest.approx(60 - 20 * np.log10(np.hypot(1, 0.1)), abs=0.01)
-    assert magnitude_db[at_1k] == pytest.approx(20 * np.log10(1000 / np.hypot(1, 10)), abs=0.05)
-    assert phase[at_1k] == pytest.approx(-np.degrees(np.arctan(10)) - np.degrees(np.arctan(1e-3)), abs=0.05)
-    assert phase[-1] == pytest.approx(-180 + np.degrees(np.arctan(1e6 / 1e8)) + np.degrees(np.arctan(100 / 1e8)),
-                                      abs=0.1)
-
-
-def test_bode_of_a_missing_or_short_file_fails(tmp_path):
+def test_bode_of_a_missing_or_short_run_fails(tmp_path):
+    from tests.test_loop import network, write_double
     with pytest.raises(MeasureError):
-        curves.bode(tmp_path / "loop.dat")
-    freq = np.logspace(1, 3, 5)
-    write(tmp_path / "loop.dat", freq, freq, freq, freq)
+        curves.bode(tmp_path)
+    freq = np.logspace(1, 3, 2)
+    write_double(tmp_path, freq, *network(freq)[1:])
     with pytest.raises(MeasureError):
-        curves.bode(tmp_path / "loop.dat")
+        curves.bode(tmp_path)
 
 
 def test_table_by_column_name(tmp_path):

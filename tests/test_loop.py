@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.data import MeasureError
-from measure.loop import double_injection, double_injection_figures, gain_margin, loop_gain, main, phase_margin
+from measure.loop import double_injection, double_injection_figures, figures, gain_margin, loop_gain, phase_margin
 
 
 def two_pole(freq, gain, pole1, pole2):
@@ -163,79 +163,30 @@ def test_falling_frequencies_are_refused():
         gain_margin(freq, two_pole(freq, 1000.0, 100.0, 1e5))
 
 
-GOOD_LOG = """
-Circuit: * run at tt, 1.2 v, 27 c
-vreg_v = 1.00021
-iq_ldo_ua = 1.46643
-No. of Data Rows : 161
-"""
+def test_a_phase_risen_through_180_is_folded_back():
+    # falls to 10 dB at +200 deg and then to unity at +215 deg: 35 deg from -145
+    freq = np.logspace(1, 7, 601)
+    gain = shaped(freq, [(1, 60), (3, 60), (3.5, 10), (5, 0), (7, -40)],
+                  [(1, 0), (3, 0), (3.5, 200), (5, 215), (7, 215)])
+    assert phase_margin(freq, gain)[0] == pytest.approx(35, abs=0.5)
+    low = shaped(freq, [(1, 60), (3, 60), (3.5, 10), (5, 0), (7, -40)],
+                 [(1, 0), (3, 0), (3.5, -160), (5, -145), (7, -145)])
+    assert phase_margin(freq, low)[0] == pytest.approx(35, abs=0.5)
 
 
-def write_loop(path, freq, gain, log=GOOD_LOG):
-    sense = np.ones_like(gain)
-    returned = -gain * sense
-    with open(path, "w") as handle:
-        handle.write(" frequency v(vreg) v(vreg) v(sense) v(sense)\n")
-        for row in zip(freq, returned.real, returned.imag, sense.real, sense.imag):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    if log is not None:
-        (path.parent / "run.log").write_text(log)
-
-
-def test_file_round_trip(tmp_path, capsys):
+def test_figures_of_a_known_loop():
     freq = np.logspace(0, 9, 500)
-    write_loop(tmp_path / "loop.dat", freq, two_pole(freq, 100.0, 1e3, 1e12))
-    main(["loop", str(tmp_path / "loop.dat")])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["phase_margin_deg"]) == pytest.approx(90.57, abs=0.1)
-    assert float(printed["dc_loop_gain_db"]) == pytest.approx(40, abs=0.1)
+    printed = figures(freq, two_pole(freq, 100.0, 1e3, 1e12))
+    assert printed["phase_margin_deg"] == pytest.approx(90.57, abs=0.1)
+    assert printed["dc_loop_gain_db"] == pytest.approx(40, abs=0.1)
     assert "gain_margin_db" not in printed
 
 
-def test_file_round_trip_with_gain_margin(tmp_path, capsys):
+def test_figures_with_gain_margin():
     freq = np.logspace(0, 8, 1000)
-    write_loop(tmp_path / "loop.dat", freq, three_pole(freq, 4.0, 1e4))
-    main(["loop", str(tmp_path / "loop.dat")])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gain_margin_db"]) == pytest.approx(6.02, abs=0.05)
-    assert float(printed["phase_crossover_hz"]) == pytest.approx(np.sqrt(3) * 1e4, rel=0.01)
-
-
-def test_missing_file_fails(tmp_path):
-    (tmp_path / "run.log").write_text(GOOD_LOG)
-    with pytest.raises(MeasureError, match="absent.dat is missing"):
-        main(["loop", str(tmp_path / "absent.dat")])
-
-
-def test_missing_log_fails(tmp_path):
-    freq = np.logspace(0, 9, 500)
-    write_loop(tmp_path / "loop.dat", freq, two_pole(freq, 100.0, 1e3, 1e12), log=None)
-    with pytest.raises(MeasureError, match="run.log is missing"):
-        main(["loop", str(tmp_path / "loop.dat")])
-
-
-def test_missed_set_point_fails(tmp_path):
-    freq = np.logspace(0, 9, 500)
-    log = GOOD_LOG + "ldo_loop: VREG of 0.9612 V or quiescent current of 1.46 uA out of range\n"
-    write_loop(tmp_path / "loop.dat", freq, two_pole(freq, 100.0, 1e3, 1e12), log=log)
-    with pytest.raises(MeasureError, match="VREG of 0.9612 V"):
-        main(["loop", str(tmp_path / "loop.dat")])
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "loop.dat"
-    path.write_text(" frequency a a b b\n1 2 3 4 5\n1 2 x 4 5\n")
-    (tmp_path / "run.log").write_text(GOOD_LOG)
-    with pytest.raises(MeasureError, match="not a row of numbers"):
-        main(["loop", str(path)])
-
-
-def test_short_row_fails(tmp_path):
-    path = tmp_path / "loop.dat"
-    path.write_text(" frequency a a b b\n1 2 3 4 5\n2 2 3 4\n")
-    (tmp_path / "run.log").write_text(GOOD_LOG)
-    with pytest.raises(MeasureError, match="expected 5 columns"):
-        main(["loop", str(path)])
+    printed = figures(freq, three_pole(freq, 4.0, 1e4))
+    assert printed["gain_margin_db"] == pytest.approx(6.02, abs=0.05)
+    assert printed["phase_crossover_hz"] == pytest.approx(np.sqrt(3) * 1e4, rel=0.01)
 
 
 # double injection at a break whose sense side loads the returned side
@@ -291,14 +242,14 @@ def test_series_injection_alone_misses_a_loaded_break():
 def test_double_injection_file_round_trip(tmp_path):
     freq = np.logspace(0, 10, 800)
     gain, v_returned, v_sense, through = network(freq)
-    figures = double_injection_figures(*write_double(tmp_path, freq, v_returned, v_sense, through))
+    found = double_injection_figures(*write_double(tmp_path, freq, v_returned, v_sense, through))
     margin, unity = phase_margin(freq, gain)
-    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=1e-6)
-    assert figures["unity_gain_hz"] == pytest.approx(unity, rel=1e-6)
-    assert figures["dc_loop_gain_db"] == pytest.approx(20 * np.log10(2e-3 / 21e-6), abs=1e-4)
+    assert found["phase_margin_deg"] == pytest.approx(margin, abs=1e-6)
+    assert found["unity_gain_hz"] == pytest.approx(unity, rel=1e-6)
+    assert found["dc_loop_gain_db"] == pytest.approx(20 * np.log10(2e-3 / 21e-6), abs=1e-4)
     # two poles: the driver's at 1 MHz, and 21 uS against 2.5 pF at the node
     node_pole = 21e-6 / (2 * np.pi * 2.5e-12)
-    assert figures["phase_margin_deg"] == pytest.approx(two_pole_margin(2e-3 / 21e-6, 1e6, node_pole), abs=0.05)
+    assert found["phase_margin_deg"] == pytest.approx(two_pole_margin(2e-3 / 21e-6, 1e6, node_pole), abs=0.05)
 
 
 def test_double_injection_margin_moves_with_the_driver_pole():
@@ -345,3 +296,23 @@ def test_a_sense_side_that_draws_nothing_fails(tmp_path):
     through[3] = 1
     with pytest.raises(MeasureError, match="draws none"):
         double_injection_figures(*write_double(tmp_path, freq, v_returned, v_sense, through))
+
+
+def test_double_injection_missing_voltage_file_fails(tmp_path):
+    freq = np.logspace(0, 10, 500)
+    _, v_returned, v_sense, through = network(freq)
+    voltage_path, current_path = write_double(tmp_path, freq, v_returned, v_sense, through)
+    voltage_path.unlink()
+    with pytest.raises(MeasureError, match="loop_v.dat is missing"):
+        double_injection_figures(voltage_path, current_path)
+
+
+def test_double_injection_short_voltage_row_fails(tmp_path):
+    freq = np.logspace(0, 10, 500)
+    _, v_returned, v_sense, through = network(freq)
+    voltage_path, current_path = write_double(tmp_path, freq, v_returned, v_sense, through)
+    lines = voltage_path.read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:4])
+    voltage_path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="expected 5 columns"):
+        double_injection_figures(voltage_path, current_path)

@@ -54,7 +54,7 @@ stay unmet and are listed in `signoff/pending`.
 | limiter_phase_margin | at least 45 deg | 53.7 deg | limiter_loop, fast_hot, 10 uA | extracted limiter, broken at the shunt's gate |
 | efficiency | at least 15 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
 | efficiency_stretch | at least 20 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
-| ldo_phase_margin | at least 45 deg | 78.1 deg | ldo_loop, fast_hot, no extra load | schematic |
+| **ldo_phase_margin** | at least 45 deg | **32.2 deg, unmet** (33.7 deg at tt, 36.6 deg at fast_hot) | ldo_loop, slow_cold, 20 uA | schematic, broken at the pass device's gate |
 | reset_rise | 0.85 to 0.95 V | 0.900 to 0.901 V | por, all three corners | schematic |
 | reset_hysteresis | at least 40 mV | 63.4 mV | por, fast_hot | schematic |
 | reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.905 V, all 30 samples | por, tt, 30 samples | schematic |
@@ -86,11 +86,12 @@ stay unmet and are listed in `signoff/pending`.
 | **port_limiting_fast_hot (own)** | at most 1.674 V (the -6 dBm figure) | **1.933 V, unmet** | rf, fast_hot, +10 dBm | extracted core |
 | **carrier_step_vreg (own)** | at most 1.05 V | **1.162 V, unmet** (1.149 V at tt, 1.065 V at fast_hot) | rf_step, slow_cold | extracted core |
 | **cold_start_clamp (own)** | at most 1.32 V | **1.345 V, unmet** (1.314 V at tt and 1.301 V at fast_hot, met) | rf_start, slow_cold | extracted core |
+| **ldo_phase_margin_rail (own)** | at least 45 deg | **29.7 deg, unmet** | ldo_loop, slow_cold, 20 uA, 1.32 V rail | schematic, broken at the pass device's gate |
 | sensitivity (stretch, gates nothing) | at most 50 mV | 266 mV, missed (95.4 mV at tt, 5.50 mV at fast_hot) | rf, slow_cold, -10 dBm | extracted core |
 
 In that run every other row was met, all three planted faults of
 signoff/ikaria.toml were caught (por hysteresis tap, test-mode leg codes,
-LDO divider segment), and the run ended SIGNOFF OPEN, with only the six rows
+LDO divider segment), and the run ended SIGNOFF OPEN, with only the eight rows
 above and the CI budget in signoff/pending. signoff/bridge.toml and
 signoff/limiter.toml ended SIGNOFF PASS in the same run, the bridge's layout
 fault caught. device_stress, carrier_step_vreg and cold_start_clamp hold three
@@ -104,7 +105,7 @@ changes move: carrier_step_vreg read 1.230 V in the CI run of tree 12e2f82,
 1.151 V with the LDO's twelve output plates (tree 27307f8) and 1.162 V with
 the limiter's replica current limited (tree cedc3fb).
 
-The six unmet rows come in three groups. Each port of the bridge peaks at the
+The eight unmet rows come in four groups. Each port of the bridge peaks at the
 rail plus the upper leg's drop, so the bridge devices see 1.67 to 1.86 V at
 -6 dBm and 1.93 to 2.15 V at +10 dBm against the 1.5 V rating of the lv
 devices. 1.5 V would need both legs under 0.25 V at their peaks, and the three
@@ -115,7 +116,12 @@ instability). On a +10 dBm carrier arriving on an empty store VREG follows the
 rail up before the LDO's amplifier takes hold
 (doc/attempts/carrier_step_vreg.md), and on a -6 dBm start the rail
 overshoots at slow_cold when the limiter's hold lets go
-(doc/attempts/cold_start_clamp.md).
+(doc/attempts/cold_start_clamp.md). The LDO's loop through its compensation
+capacitor passes a cascode of 6 to 9 uS, which leaves it 29.7 to 44 deg of
+phase margin. More current in the cascode and a lead from the pass gate to
+the rail each met 45 deg, but let that loop slow VREG's rise on a cold start
+past the end of rf_start's run, so neither was built
+(doc/attempts/ldo_phase_margin.md).
 
 The drawn blocks have their own configurations, signoff/bridge.toml and
 signoff/limiter.toml, each with DRC, LVS, extraction, one row on the block

@@ -37,7 +37,7 @@ is the same at every temperature (tests/test_start_table.py).
 | limiter_loop, worst of 10 uA, 1 mA, 8 mA | phase_margin_deg | at least 45 | 57.6 | 53.7 | 58.6 | 55.4 | 54.4 |
 | limiter_loop, worst of 0.3 mA and 3 mA | phase_margin_deg | at least 45 (own row) | 57.9 | 50.5 | 60.2 | 47.9 | 54.4 |
 | limiter_loop, 1 mA | ring_ratio | at most 0.1 (own row) | 0.00016 | 0.00003 | 0.00003 | 0.00029 | 0.00026 |
-| ldo_loop, worst of 0, 10, 20 uA | phase_margin_deg | at least 45 | 81.7 | 77.4 | 81.9 | 77.0 | not run |
+| ldo_loop, worst of 0, 10, 20 uA | phase_margin_deg | at least 45 (unmet) | 29.7 | 46.6 | 32.3 | 36.2 | 28.8 |
 | rf_step (bridge, limiter) | vrect_max_v | at most 1.32 | 1.260 | 1.313 | 1.265 | 1.261 | not run |
 | rf_step (bridge, limiter) | vrect_final_v | at least 1.10 | 1.260 | 1.260 | 1.262 | 1.261 | not run |
 | rf_step (LDO) | vreg_max_v | at most 1.05 (own row, unmet) | 1.162 | 1.065 | 1.209 | 1.024 | not run |
@@ -63,6 +63,15 @@ amplifier is biased (carrier_step_vreg, doc/attempts/carrier_step_vreg.md),
 and the bridge devices see 1.67 to 1.86 V at -6 dBm (device_stress,
 doc/attempts/device_stress.md).
 
+The ldo_loop row is from a later run of ldo_loop alone (signoff sim of
+2026-12-26, same LDO), after the bench moved its break to the pass device's
+gate, and it stays unmet at every crossing but fast_hot_low, as at the signoff
+corners (doc/attempts/ldo_phase_margin.md). That run also covered the own
+row's rails of 1.10 and 1.32 V: 28.8 deg at fast_cold with 20 uA, and at
+fast_cold with a 1.10 V rail and no load ngspice found no operating point
+(gmin stepping, source stepping and its transient fallback all failed), so
+that case has no figure.
+
 With the replica's share unlimited (the tree before, same benches), the +10 dBm
 runs at fast_passives_slow and fast_cold did not settle: the rail, averaged
 over each carrier period, held a 20 MHz limit cycle of 40 mV half
@@ -72,4 +81,4 @@ peak-to-peak at fast_passives_slow, and at fast_cold a ring that grew from
 `make crossings` exits non-zero, because `signoff sim` judges every row whose
 figure a bench prints against each run: the rf runs at either level against
 device_stress and the port_limiting rows, which are set at +10 dBm and unmet
-there, and rf_step against carrier_step_vreg. Every run printed its figures.
+there, rf_step against carrier_step_vreg, and ldo_loop against both LDO rows. Every run printed its figures.

@@ -121,7 +121,7 @@ one (layout/merge_fingers.py).
 | limiter phase margin | 10 uA, 1 mA, 8 mA of shunt current, loop broken at the shunt's gate | at least 45 deg | 53.7 deg | extracted | limiter_loop, fast_hot, 10 uA |
 | limiter phase margin | 0.3 and 3 mA of shunt current | at least 45 deg | 50.5 deg | extracted | limiter_loop, fast_hot, 0.3 mA |
 | limiter ringing | rail fed with 1 mA of shunt current, stepped by 5%: swing in the third microsecond over the first | at most 0.1 | 0.0003 | extracted | limiter_loop, tt, 1 mA |
-| LDO phase margin | 0 to 20 uA beyond divider and reset | at least 45 deg | 78.1 deg | schematic | ldo_loop, fast_hot, no extra load |
+| LDO phase margin | 0 to 20 uA beyond divider and reset, loop broken at the pass device's gate | at least 45 deg | 32.2 deg, not met (29.7 deg with a 1.32 V rail) | schematic | ldo_loop, slow_cold, 20 uA |
 | reset rise | untrimmed | 0.85 to 0.95 V | 0.900 to 0.901 V (0.895 to 0.905 V in 30 samples) | schematic | por, every corner; por, tt, 30 samples |
 | reset hysteresis | untrimmed | at least 40 mV | 63.4 mV (63.2 mV in 30 samples) | schematic | por, fast_hot; por, tt, sample 10 |
 | start-up | reset release after the pad ramp | at most 100 us | 1.79 us | schematic | startup, slow_cold |

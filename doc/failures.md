@@ -598,3 +598,28 @@ Magic keeps the body of each resistor as a net of its own, tied to ground by
 (rshunt = 1e12), let the sample through. bench/fixture/start.spice, which the
 rf, rf_power_step and efficiency decks share, now sets rshunt = 1e12; every
 sample of rf at -6 and +10 dBm at typical then ran (signoff sim, 16 runs).
+
+## LDO loop broken at its sense pin
+
+ldo_loop broke the LDO's loop at the sense pin, between VREG and the divider,
+and gave 77 to 86 deg (78.1 deg at fast_hot). Only the divider's path was
+broken there. The compensation capacitor from VREG to dref closes a loop of
+its own, through the reference-side cascode, the pass gate and the pass
+device, and that loop stayed closed inside the "open" one. Broken at the pass
+device's gate by double injection, where both loops pass, the LDO has 32.2 to
+43.5 deg at the three corners, and 29.7 deg at slow_cold with 20 uA and a
+1.32 V rail (signoff sim of ldo_loop, 2026-12-26).
+
+The cause is the cascode. It carries half the 0.4 uA tail and has 6 to
+9 uS, so above about 0.2 MHz it, not the 5 pF, sets the current that VREG
+drives into the pass gate, and the capacitor's loop has two integrators at
+its 0.5 to 2.5 MHz crossover.
+
+ldo_loop now breaks the loop at the pass gate (bench.loop, as for the
+limiter), and the own row ldo_phase_margin_rail adds the rail at 1.10 and
+1.32 V. No fix is built. More current in the cascodes (55.9 deg) and a
+resistor and capacitor from the pass gate to the rail (51.5 to 63.0 deg) met
+the margin, but each lets the compensation loop hold VREG's slope to about
+0.05 V/us at slow_cold on a cold start, and rf_start then missed its release
+and settling (doc/attempts/ldo_phase_margin.md). Both rows stay in
+signoff/pending.

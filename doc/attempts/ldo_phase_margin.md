@@ -1,0 +1,48 @@
+# ldo_phase_margin: analysis and attempts
+
+The row ldo_phase_margin holds the LDO's phase margin to 45 deg with 0, 10
+and 20 uA of load beyond its divider and reset, at every corner, and the own
+row ldo_phase_margin_rail holds it with the rail at 1.10 and 1.32 V as well.
+ldo_loop breaks the loop at the pass device's gate by double injection, the
+one node that both of the LDO's loops pass. The LDO as built gives 32.2 deg at
+slow_cold with 20 uA (41.7, 36.8 and 33.7 deg at typical, 42.4, 39.3 and
+36.6 deg at fast_hot), and 29.7 deg at slow_cold with 20 uA and a 1.32 V rail
+(signoff sim of ldo_loop, 2026-12-26). Both rows stay unmet.
+
+## Analysis
+
+The 5 pF compensation capacitor drives dref, the source of the reference-side
+cascode, so its current reaches the pass gate through that cascode. The
+cascode carries half the tail, 140 to 350 nA, and has 6 to 9 uS. Above
+gm/C, about 0.2 MHz, the capacitor no longer sets that path's admittance and
+the cascode does, so the loop through the capacitor is the pass device's
+transconductance over two capacitors, the gate's own and the 100 pF load. It
+crosses over at 0.5 to 2.5 MHz with little phase left. In loop terms, the
+capacitor's path works as a current buffer only while gm_pass Cc^2 is small
+against gm_cascode C_load C_gate. At 20 uA gm_pass is about 0.4 mS, and that
+product is about two orders of magnitude too large with the gate's own
+capacitance, which we estimate at 0.1 pF.
+
+Two levers meet the margin, and both appear in the attempts below: a cascode
+with several times the transconductance, and a gate impedance that turns
+resistive above 0.1 to 0.3 MHz. Each also lets the compensation loop govern
+VREG while the chip starts. In the built LDO that loop saturates on a cold
+start: the capacitor's current cuts the cascode off, nothing pulls the pass
+gate up while the feedback side is off, and VREG follows the rail (which is
+also why VREG overshoots, doc/attempts/carrier_step_vreg.md). Once the loop
+governs, VREG rises no faster than the tail current over the capacitor, about
+0.05 V/us at slow_cold, and rf_start no longer releases and settles within
+its run. Runs long enough would cost an estimated 4 to 10 CPU-minutes more
+(rf_start takes about 0.8 CPU-minutes a simulated microsecond), and CI has
+taken 147 to 156 of its 160 (doc/ci_budget.md).
+
+The three attempts are recorded one a file: ldo_phase_margin_1.md (the
+compensation resized, no new current), ldo_phase_margin_2.md (more current
+in the cascodes) and ldo_phase_margin_3.md (a resistor and capacitor from the
+pass gate to the rail). None was built into the product.
+
+## What is left
+
+A fix must keep the start as fast as today. Either the added current or lead
+acts only once VREG is near its target, or a start-only path sets VREG's
+slope, the candidate that carrier_step_vreg names too. Neither was tried.
