@@ -270,13 +270,14 @@ def test_double_injection_files_on_other_frequencies_fail(tmp_path):
         double_injection_figures(*paths)
 
 
-def test_double_injection_missing_current_file_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["loop_v.dat", "loop_i.dat"])
+def test_double_injection_missing_file_fails(tmp_path, missing):
     freq = np.logspace(0, 10, 500)
     _, v_returned, v_sense, through = network(freq)
-    voltage_path, current_path = write_double(tmp_path, freq, v_returned, v_sense, through)
-    current_path.unlink()
-    with pytest.raises(MeasureError, match="loop_i.dat is missing"):
-        double_injection_figures(voltage_path, current_path)
+    paths = write_double(tmp_path, freq, v_returned, v_sense, through)
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasureError, match=f"{missing} is missing"):
+        double_injection_figures(*paths)
 
 
 def test_double_injection_garbled_current_file_fails(tmp_path):
@@ -296,15 +297,6 @@ def test_a_sense_side_that_draws_nothing_fails(tmp_path):
     through[3] = 1
     with pytest.raises(MeasureError, match="draws none"):
         double_injection_figures(*write_double(tmp_path, freq, v_returned, v_sense, through))
-
-
-def test_double_injection_missing_voltage_file_fails(tmp_path):
-    freq = np.logspace(0, 10, 500)
-    _, v_returned, v_sense, through = network(freq)
-    voltage_path, current_path = write_double(tmp_path, freq, v_returned, v_sense, through)
-    voltage_path.unlink()
-    with pytest.raises(MeasureError, match="loop_v.dat is missing"):
-        double_injection_figures(voltage_path, current_path)
 
 
 def test_double_injection_short_voltage_row_fails(tmp_path):

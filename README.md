@@ -35,7 +35,7 @@ of the rail.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-26 (`.ci/run`
-with an empty HOME on tree cedc3fb, build folder
+with an empty HOME on tree 5033b6d, build folder
 `build/signoff/ikaria/spec/BENCH/RUN`), with the bridge and limiter drawn and
 extracted by Magic (capacitance only, each device's fingers merged by
 layout/merge_fingers.py) and the other blocks as schematics with estimated
@@ -174,23 +174,23 @@ run of 2026-12-25 took 74 minutes on two cores.
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME (`time bash .ci/run`, tree
-cedc3fb, 2026-12-26, 8 cores and no other work on the machine) passed in
-24 min 49 s of wall time and 146.7 CPU-minutes (user 145.5 plus sys 1.2):
-unit tests 398 passed, then signoff/bridge.toml SIGNOFF PASS,
+5033b6d, 2026-12-26, 8 cores and no other work on the machine) passed in
+25 min 46 s of wall time and 151.4 CPU-minutes (user 150.2 plus sys 1.2):
+unit tests 396 passed, then signoff/bridge.toml SIGNOFF PASS,
 signoff/ikaria.toml SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS. That
-is within the hard bound of 160 CPU-minutes by 13 CPU-minutes and over the
+is within the hard bound of 160 CPU-minutes by 8.6 CPU-minutes and over the
 aims of 100 CPU-minutes and 20 minutes, which stand in signoff/pending
-(ci_cpu_minutes). A second clean-clone run on tree 678fa1f, which differs in
-documents, plots and comments only, gave the same figures and took 156.1
-CPU-minutes (user 154.8 plus sys 1.3) and 26 min 57 s later the same day, 4
-under the bound. Two earlier clean-clone runs of the benches before this
-change, whose figures agreed to the last digit, took 128.3 CPU-minutes (tree
-5ab4c9b) and 156.0 CPU-minutes (tree 27307f8, after a restart of the
-machine), so the machine's speed alone moves the total by a fifth. doc/ci_budget.md gives what
+(ci_cpu_minutes). The same benches less 18 short AC runs of ldo_loop took
+146.7 CPU-minutes (tree cedc3fb) and 156.1 CPU-minutes (tree 678fa1f) in two
+clean-clone runs earlier the same day, and two runs before that, whose
+figures agreed to the last digit, took 128.3 CPU-minutes (tree 5ab4c9b) and
+156.0 CPU-minutes (tree 27307f8, after a restart of the machine), so the
+machine's speed alone moves the total by a fifth. doc/ci_budget.md gives what
 was measured to get here and the price of the reader-field runs.
 
 Each bench of signoff/ikaria.toml in the run of tree cedc3fb, from the times
-of its run folders. Every ngspice run is one thread and no more runs than
+of its run folders; ldo_loop has since grown from 9 to 27 AC runs, which
+this table does not count. Every ngspice run is one thread and no more runs than
 cores ran at once, so a run's wall time is close to its CPU time.
 
 | bench | runs | CPU-minutes | longest run (wall) | carrier simulated | CPU-seconds a simulated microsecond |

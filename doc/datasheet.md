@@ -105,7 +105,7 @@ over the mismatch samples where a row has them. "Extracted" means the bridge
 and limiter from their drawn layout (capacitance only) with the other blocks
 as schematics with estimated wire loads; "schematic" means every block as a
 schematic. The run names the bench, corner and parameters of the worst figure
-in the clean-clone CI run of 2026-12-26 (tree cedc3fb) that the README lists.
+in the clean-clone CI run of 2026-12-26 (tree 5033b6d) that the README lists.
 The bridge and limiter
 are simulated from Magic's extraction with each device's fingers merged into
 one (layout/merge_fingers.py).
@@ -170,10 +170,11 @@ The plots are drawn by doc/plots.py and doc/layout_plots.py from the runs of
 bridge and limiter are extracted in every plot of a simulation. The curves
 below come from the run of 2026-12-25 on tree e64054e
 (build/datasheet/tree.txt), in which every level from -10 to +10 dBm passed
-its settled check. plots/loops.png and plots/layout_limiter.png were drawn
-again on 2026-12-26 for the limiter as it is now, the loops from a run of the
-datasheet's block benches alone (por, ldo_loop and limiter_loop at the three
-corners, tree af33139).
+its settled check. plots/layout_limiter.png was drawn again on 2026-12-26
+for the limiter as it is now, and plots/loops.png for both loops as they are
+now broken (the limiter's at the shunt's gate, the LDO's at the pass device's
+gate), from a run of the datasheet's block benches alone (por, ldo_loop and
+limiter_loop at the three corners, tree 5033b6d).
 
 | plot | shows | run |
 |---|---|---|
