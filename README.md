@@ -94,10 +94,12 @@ signoff/ikaria.toml were caught (por hysteresis tap, test-mode leg codes,
 LDO divider segment), and the run ended SIGNOFF OPEN, with only the eight rows
 above and the CI budget in signoff/pending. signoff/bridge.toml and
 signoff/limiter.toml ended SIGNOFF PASS in the same run, the bridge's layout
-fault caught. device_stress, carrier_step_vreg and cold_start_clamp hold three
-recorded attempts each (doc/attempts/). The port_limiting rows share
-device_stress's attempts, whose best met two of their three bounds and was
-stopped for its loop, so they are not marked out of reach.
+fault caught. device_stress, carrier_step_vreg, cold_start_clamp and
+ldo_phase_margin hold three recorded attempts each (doc/attempts/). The
+port_limiting rows share device_stress's attempts, whose best met two of their
+three bounds and was stopped for its loop, so they are not marked out of
+reach, and neither are the two LDO rows, whose attempts met 45 deg at the cost
+of the cold start.
 
 At slow_cold VREG still follows the rail at the end of the 2 us carrier step,
 and its peak depends on when the LDO's amplifier takes hold, which small
