@@ -76,16 +76,17 @@ def phase_margin(freq, gain):
 
     Every crossing of |T| = 1 counts, down or up, so a loop whose gain peaks
     back above one is judged at its worst crossing. The margin is 180 deg plus
-    the unwrapped phase, which starts within 90 deg of zero, taken into
-    -180 to 180 deg: a phase that has risen through +180 deg (a resonance
-    can turn it that way) is as far from -180 deg as its image 360 deg lower.
+    the unwrapped phase, which starts within 90 deg of zero. A phase that has
+    risen above +180 deg (a resonance can turn it upward) is taken 360 deg
+    lower, where it is the same point of the Nyquist plot; a phase below
+    -180 deg stays as it is, a negative margin.
     """
     freq, magnitude, phase = magnitude_and_phase(freq, gain)
     if np.all(magnitude >= 1):
         raise MeasureError("loop gain never falls below one")
     log_f = np.log10(freq)
     crossings = _crossings(log_f, np.log10(magnitude), lambda low, high: [0.0], phase)
-    margins = [((360 + crossing_phase) % 360 - 180, 10 ** crossing_log_f)
+    margins = [(180 + crossing_phase - 360 * max(0, np.ceil((crossing_phase - 180) / 360)), 10 ** crossing_log_f)
                for crossing_log_f, crossing_phase in crossings]
     return min(margins)
 

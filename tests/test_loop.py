@@ -172,6 +172,10 @@ def test_a_phase_risen_through_180_is_folded_back():
     low = shaped(freq, [(1, 60), (3, 60), (3.5, 10), (5, 0), (7, -40)],
                  [(1, 0), (3, 0), (3.5, -160), (5, -145), (7, -145)])
     assert phase_margin(freq, low)[0] == pytest.approx(35, abs=0.5)
+    # a phase that has fallen past -180 deg is not folded: -200 deg is -20 deg
+    unstable = shaped(freq, [(1, 60), (3, 60), (3.5, 10), (5, 0), (7, -40)],
+                      [(1, 0), (3, 0), (3.5, -150), (5, -200), (7, -200)])
+    assert phase_margin(freq, unstable)[0] == pytest.approx(-20, abs=0.5)
 
 
 def test_figures_of_a_known_loop():
