@@ -182,7 +182,10 @@ unit tests 396 passed, then signoff/bridge.toml SIGNOFF PASS,
 signoff/ikaria.toml SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS. That
 is within the hard bound of 160 CPU-minutes by 8.6 CPU-minutes and over the
 aims of 100 CPU-minutes and 20 minutes, which stand in signoff/pending
-(ci_cpu_minutes). The same benches less 18 short AC runs of ldo_loop took
+(ci_cpu_minutes). A second clean-clone run on tree 259b0e0, whose code differs
+only in how the phase-margin measure treats a phase above +180 deg, gave the
+same figures in 24 min 2 s and 143.7 CPU-minutes (user 142.5 plus sys 1.2).
+The same benches less 18 short AC runs of ldo_loop took
 146.7 CPU-minutes (tree cedc3fb) and 156.1 CPU-minutes (tree 678fa1f) in two
 clean-clone runs earlier the same day, and two runs before that, whose
 figures agreed to the last digit, took 128.3 CPU-minutes (tree 5ab4c9b) and
