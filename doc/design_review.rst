@@ -413,5 +413,6 @@ findings are all that covers them.
      - Broken at the pass gate: as low as 29.7 deg, the capacitor's loop through
        a 6 to 9 uS cascode.
      - high
-     - None built. Both fixes tried slowed the cold start.
+     - None built. Two fixes slowed the cold start; cascode current that
+       follows the mirror kept it but lifted the rail's peak at typical.
      - ldo_phase_margin, ldo_phase_margin_rail (pending)

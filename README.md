@@ -94,12 +94,12 @@ signoff/ikaria.toml were caught (por hysteresis tap, test-mode leg codes,
 LDO divider segment), and the run ended SIGNOFF OPEN, with only the eight rows
 above and the CI budget in signoff/pending. signoff/bridge.toml and
 signoff/limiter.toml ended SIGNOFF PASS in the same run, the bridge's layout
-fault caught. device_stress, carrier_step_vreg, cold_start_clamp and
-ldo_phase_margin hold three recorded attempts each (doc/attempts/). The
+fault caught. device_stress, carrier_step_vreg and cold_start_clamp hold
+three recorded attempts each and ldo_phase_margin four (doc/attempts/). The
 port_limiting rows share device_stress's attempts, whose best met two of their
 three bounds and was stopped for its loop, so they are not marked out of
 reach, and neither are the two LDO rows, whose attempts met 45 deg at the cost
-of the cold start.
+of start-up rows.
 
 At slow_cold VREG still follows the rail at the end of the 2 us carrier step,
 and its peak depends on when the LDO's amplifier takes hold, which small
@@ -122,8 +122,10 @@ overshoots at slow_cold when the limiter's hold lets go
 capacitor passes a cascode of 6 to 9 uS, which leaves it 29.7 to 44 deg of
 phase margin. More current in the cascode and a lead from the pass gate to
 the rail each met 45 deg, but let that loop slow VREG's rise on a cold start
-past the end of rf_start's run, so neither was built
-(doc/attempts/ldo_phase_margin.md).
+past the end of rf_start's run. Cascode current that follows the mirror's
+kept the start's speed and met 45 deg, but each of its variants let the
+rail's peak on the -6 dBm start at typical pass 1.32 V or left VREG unsettled
+at fast_hot, so none was built (doc/attempts/ldo_phase_margin.md).
 
 The drawn blocks have their own configurations, signoff/bridge.toml and
 signoff/limiter.toml, each with DRC, LVS, extraction, one row on the block

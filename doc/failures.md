@@ -621,5 +621,10 @@ limiter), and the own row ldo_phase_margin_rail adds the rail at 1.10 and
 resistor and capacitor from the pass gate to the rail (51.5 to 63.0 deg) met
 the margin, but each lets the compensation loop hold VREG's slope to about
 0.05 V/us at slow_cold on a cold start, and rf_start then missed its release
-and settling (doc/attempts/ldo_phase_margin.md). Both rows stay in
-signoff/pending.
+and settling. Cascode current copied from the mirror, zero on a cold start
+until VREG nears its target, kept the start's speed and gave 45.9 to 55.6 deg
+in eight variants, but in seven of them the rail peaked above 1.32 V on the
+-6 dBm start at typical (1.314 V as built), because VREG no longer sags and
+recharges during the rail's overshoot, and in five of six VREG was unsettled
+at the end of rf_start at fast_hot (doc/attempts/ldo_phase_margin_4.md). None
+of the four attempts is built, and both rows stay in signoff/pending.
