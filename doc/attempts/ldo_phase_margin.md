@@ -25,19 +25,20 @@ capacitance, which we estimate at 0.1 pF.
 
 Two levers meet the margin, and both appear in the attempts below: a cascode
 with several times the transconductance, and a gate impedance that turns
-resistive above 0.1 to 0.3 MHz. Fixed, each also lets the compensation loop
-govern VREG while the chip starts. In the built LDO that loop saturates on a cold
-start: the capacitor's current cuts the cascode off, nothing pulls the pass
-gate up while the feedback side is off, and VREG follows the rail (which is
-also why VREG overshoots, doc/attempts/carrier_step_vreg.md). Once the loop
-governs, VREG rises no faster than the tail current over the capacitor, about
-0.05 V/us at slow_cold, and rf_start no longer releases and settles within
-its run. Runs long enough would cost an estimated 4 to 10 CPU-minutes more
-(rf_start takes about 0.8 CPU-minutes a simulated microsecond), and CI has
-taken 147 to 156 of its 160 (doc/ci_budget.md). A cascode current that
+resistive above 0.1 to 0.3 MHz. Built as in attempts 2 and 3, each also lets
+the compensation loop govern VREG while the chip starts. In the built LDO that
+loop saturates on a cold start: the capacitor's current cuts the cascode off,
+nothing pulls the pass gate up while the feedback side is off, and VREG
+follows the rail (which is also why VREG overshoots,
+doc/attempts/carrier_step_vreg.md). Once the loop governs, VREG rises no
+faster than the tail current over the capacitor, about 0.05 V/us at slow_cold,
+and rf_start no longer releases and settles within its run. Runs long enough
+would cost an estimated 4 to 10 CPU-minutes more (rf_start takes about 0.8
+CPU-minutes a simulated microsecond), and CI has taken 143.7 to 206.3 CPU-
+minutes against its bound of 160 (README, CI time). A cascode current that
 follows the mirror's is zero until VREG nears its target, which keeps the
-start's speed (attempt 4), but it changes how VREG meets the rail's
-overshoot, as the last section says.
+start's speed (attempt 4), but it changes how VREG meets the rail's overshoot,
+as the last section says.
 
 The four attempts are recorded one a file: ldo_phase_margin_1.md (the
 compensation resized, no new current), ldo_phase_margin_2.md (more current
@@ -51,10 +52,10 @@ target). None was built into the product.
 The fourth attempt kept the start's speed and met the margin (45.9 to 55.6
 deg), but it shows that the start rows depend on more than speed: in the LDO
 as built VREG sags as the rail rises and recharges during the rail's overshoot
-on the -6 dBm start, which holds the rail's peak at typical to 1.314 V, and
-every loop fast enough for 45 deg held VREG near its target instead and let
-that peak reach 1.319 to 1.324 V. A fix of the margin alone therefore also
-needs the rail's overshoot held by the limiter (cold_start_clamp,
+on the -6 dBm start, which holds the rail's peak at typical to 1.314 V, and in
+every variant of that attempt VREG stayed near its target instead and let that
+peak reach 1.319 to 1.324 V. A fix of the margin alone therefore also needs
+the rail's overshoot held by the limiter (cold_start_clamp,
 doc/attempts/cold_start_clamp.md), or a faster settling of VREG's last
 millivolts than the amplifier's integrator of 1.3 to 1.7 us gives. Neither was
 tried.
