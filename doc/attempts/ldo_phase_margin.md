@@ -34,8 +34,8 @@ doc/attempts/carrier_step_vreg.md). Once the loop governs, VREG rises no
 faster than the tail current over the capacitor, about 0.05 V/us at slow_cold,
 and rf_start no longer releases and settles within its run. Runs long enough
 would cost an estimated 4 to 10 CPU-minutes more (rf_start takes about 0.8
-CPU-minutes a simulated microsecond), and CI has taken 143.7 to 206.3 CPU-
-minutes against its bound of 160 (README, CI time). A cascode current that
+CPU-minutes a simulated microsecond), and CI has taken 143.7 to 206.3
+CPU-minutes against its bound of 160 (README, CI time). A cascode current that
 follows the mirror's is zero until VREG nears its target, which keeps the
 start's speed (attempt 4), but it changes how VREG meets the rail's overshoot,
 as the last section says.
