@@ -178,29 +178,27 @@ run of 2026-12-25 took 74 minutes on two cores.
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME (`time bash .ci/run`, tree
-7979c65, 2026-12-27, 8 cores and no other work on the machine) passed in
-35 min 14 s of wall time and 206.3 CPU-minutes (user 204.5 plus sys 1.8):
-unit tests 396 passed, then signoff/bridge.toml SIGNOFF PASS,
-signoff/ikaria.toml SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS, with
-each row's worst figure as in the results table. That misses the hard bound of
-160 CPU-minutes by 46.3 CPU-minutes, and the aims of 100 CPU-minutes and
-20 minutes too; all three stand in signoff/pending (ci_cpu_minutes). The
-benches are those of tree 5033b6d, which took 25 min 46 s and 151.4
-CPU-minutes (user 150.2 plus sys 1.2) on 2026-12-26, within the bound by 8.6.
-The machine was slower: the rf runs near -6 dBm took 70 to 80 CPU-seconds a
-simulated microsecond against 49 to 57 before, and the rf_step deck at
-typical, run alone after CI, 68 (135.5 CPU-seconds for 2 us).
-A second clean-clone run on tree 259b0e0, whose code differs
-only in how the phase-margin measure treats a phase above +180 deg, gave the
-same figures in 24 min 2 s and 143.7 CPU-minutes (user 142.5 plus sys 1.2).
-The same benches less 18 short AC runs of ldo_loop took
-146.7 CPU-minutes (tree cedc3fb) and 156.1 CPU-minutes (tree 678fa1f) in two
-clean-clone runs earlier the same day, and two runs before that, whose
-figures agreed to the last digit, took 128.3 CPU-minutes (tree 5ab4c9b) and
-156.0 CPU-minutes (tree 27307f8, after a restart of the machine), so the
-machine's speed alone moved the total by a fifth between those runs.
-doc/ci_budget.md gives what
-was measured to get here and the price of the reader-field runs.
+7979c65, 2026-12-27, 8 cores and no other work on the machine) passed in 35
+min 14 s of wall time and 206.3 CPU-minutes (user 204.5 plus sys 1.8): unit
+tests 396 passed, then signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml
+SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS, with each row's worst
+figure as in the results table. That misses the hard bound of 160 CPU-minutes
+by 46.3 CPU-minutes, and the aims of 100 CPU-minutes and 20 minutes too; all
+three stand in signoff/pending (ci_cpu_minutes). The benches are those of tree
+5033b6d, which took 25 min 46 s and 151.4 CPU-minutes (user 150.2 plus sys
+1.2) on 2026-12-26, within the bound by 8.6. The machine was slower: the rf
+runs near -6 dBm took 70 to 80 CPU-seconds a simulated microsecond against 49
+to 57 before, and the rf_step deck at typical, run alone after CI, 68 (135.5
+CPU-seconds for 2 us). A second clean-clone run on tree 259b0e0, whose code
+differs only in how the phase-margin measure treats a phase above +180 deg,
+gave the same figures in 24 min 2 s and 143.7 CPU-minutes (user 142.5 plus sys
+1.2). The same benches less 18 short AC runs of ldo_loop took 146.7
+CPU-minutes (tree cedc3fb) and 156.1 CPU-minutes (tree 678fa1f) in two
+clean-clone runs earlier the same day, and two runs before that, whose figures
+agreed to the last digit, took 128.3 CPU-minutes (tree 5ab4c9b) and 156.0
+CPU-minutes (tree 27307f8, after a restart of the machine), so the machine's
+speed alone moved the total by a fifth between those runs. doc/ci_budget.md
+gives what was measured to get here and the price of the reader-field runs.
 
 Each bench of signoff/ikaria.toml in the run of tree cedc3fb, from the times
 of its run folders; ldo_loop has since grown from 9 to 27 AC runs, which
