@@ -29,20 +29,19 @@ xtag vreg tag_core
 set num_threads=1
 
 * run length by the corner's temperature, so that VREG has settled in the last
-* microsecond after the release
-* fast_hot releases at 4.5 us and VREG stays within 0.5 mV of its final value
-* from 5.5 us. Typical releases at 7.5 us and VREG recovers with a time
-* constant near 1.5 us (still 1.2 uA of capacitor current at 10 us).
-* slow_cold releases at 9.0 us, VREG overshoots to 1.008 V and dips to 0.93 V
-* by 10 us, and its capacitor current falls to 0.35 uA at 15 us and 0.18 uA at
-* 16 us against the 0.2 uA that the settled check allows.
+* microsecond after the release. The LDO's loop sets VREG's last approach, so
+* the reset releases late and VREG settles slowly. In runs of 16, 20 and 32 us:
+* fast_hot releases at 4.8 us, and VREG's capacitor current over the microsecond
+* before 9 us is 0.05 uA. Typical releases at 7.2 us, 0.07 uA before 16 us.
+* slow_cold releases at 17.1 us, 0.20 uA before 24 us and 0.08 uA before 26 us,
+* against the 0.2 uA that the settled check allows.
 if $temp > 50
-  let stop_time = 7.5u
+  let stop_time = 9u
 else
   if $temp < 0
-    let stop_time = 17u
+    let stop_time = 26u
   else
-    let stop_time = 14u
+    let stop_time = 16u
   end
 end
 set wr_singlescale

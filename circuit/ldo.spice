@@ -42,9 +42,25 @@ xmpoff gate en vrect vrect sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * pass device, 30 uA at 100 mV dropout slow_cold
 xmpass vreg gate vrect vrect sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
+* Miller lead across the pass device, 2 pF and a resistor from its gate to vreg
+* The compensation capacitor's own loop reaches the pass gate through the
+* cascode, which above about 0.2 MHz sets that path's current instead of the
+* capacitor, so without the lead the pass gate and vreg act as two integrators
+* near that loop's crossover: 29.7 deg at worst (ldo_loop, broken at the pass
+* gate). The lead splits those two poles: 61.9 deg at worst.
+* rhigh 1 x 200 um, 0.28 Mohm at typical, puts the lead's zero near 0.28 MHz;
+* 0.57 Mohm gave 51.7 deg and 0.18 Mohm 56.1 deg. 1 pF gave 51.8 deg at best,
+* 3 pF 67.0 deg but a slower start. Tied to vreg rather than to the rail or
+* vss, the capacitor slows VREG's last approach, so on a cold start the pass
+* device still charges VREG while the rail overshoots: the -6 dBm start at
+* typical peaks at 1.319 V, against 1.324 V with the lead to vss and 1.333 V
+* with it to the rail.
+xrz gate gate_lead vss rhigh w=1u l=200u
+xcz gate_lead vreg cap_cmim w=36.46u l=36.46u
+
 * compensation, 5 pF from vreg to the cascode source
-* The pass gate keeps only its own capacitance, mostly to vrect, so it follows
-* a fast rail step instead of being held to vreg.
+* On dref rather than the pass gate, it leaves the gate tied to vreg only
+* through the lead's 0.28 Mohm, so the gate follows a rail step in part.
 xcc vreg dref cap_cmim w=57.7u l=57.7u
 
 * dref clamp
@@ -85,6 +101,7 @@ xcl12 vreg vss cap_cmim w=74.48u l=74.48u
 * estimated wire load
 xcw_fb fb vss cparasitic c=5f
 xcw_gate gate vss cparasitic c=5f
+xcw_gate_lead gate_lead vss cparasitic c=2f
 xcw_tail tail vss cparasitic c=2f
 xcw_dfb dfb vss cparasitic c=3f
 xcw_dref dref vss cparasitic c=5f

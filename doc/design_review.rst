@@ -243,8 +243,8 @@ findings are all that covers them.
    * - DR24. CPU time of the long runs
      - rf_start, the power steps and longer settling add long runs to CI.
      - low
-     - rf_start runs at every corner for as long as each corner needs (7.5,
-       14 and 17 us), and rf_power_step at typical and slow_cold for 4 us up
+     - rf_start runs at every corner for as long as each corner needs (9,
+       16 and 26 us), and rf_power_step at typical and slow_cold for 4 us up
        and 8 us down. These rows start first in a whole run.
      - The README's CI table and doc/ci_budget.md. CI is still over its aim
        of 100 CPU-minutes (LR7, LR13).
@@ -410,9 +410,8 @@ findings are all that covers them.
      - 21 kohm holds that current to 4 to 10 uA.
      - limiter_phase_margin, limiter_phase_margin_between, limiter_ring
    * - LR15. LDO loop broken at its sense pin
-     - Broken at the pass gate: as low as 29.7 deg, the capacitor's loop through
-       a 6 to 9 uS cascode.
+     - Broken at the pass gate: 29.7 deg at worst.
      - high
-     - None built. Two fixes slowed the cold start; cascode current that
-       follows the mirror kept it but lifted the rail's peak at typical.
-     - ldo_phase_margin, ldo_phase_margin_rail (pending)
+     - Miller lead, 2 pF and 0.28 Mohm, pass gate to VREG: 61.9 deg at worst.
+       Slower start.
+     - ldo_phase_margin, ldo_phase_margin_rail

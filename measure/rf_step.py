@@ -2,6 +2,8 @@
 empty store, the peak rail, VREG and device stress on its arrival, and whether
 the tag then starts."""
 
+import sys
+
 from measure.data import MeasureError, emit, read_columns, run, run_dir
 from measure import settle, waveform
 from measure.por import reset_edges
@@ -39,7 +41,23 @@ def start_up(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
     return result
 
 
-def main(argv, name="rf_step", measure=figures):
+def arrival(time, vrect, vreg, rst_n, rfa, rfb, xa, xb):
+    """Arrival figures, VREG's peak only where VREG has settled by the run's end.
+
+    While VREG still moves in the last microsecond, its highest value may come
+    after the run, so the peak is left out and the reason printed.
+    """
+    result = figures(time, vrect, vreg, rst_n, rfa, rfb, xa, xb)
+    try:
+        settle.require_settled("vreg", time, vreg, settle.VREG_F, TAG_LOAD, time[-1] - LAST)
+    except MeasureError as error:
+        del result["vreg_max_v"]
+        print(f"measure.rf_step: vreg_max_v is not given, since the run may end before VREG's peak: {error}",
+              file=sys.stderr)
+    return result
+
+
+def main(argv, name="rf_step", measure=arrival):
     path = argv[1] if len(argv) > 1 else run_dir() / f"{name}.dat"
     for key, value in measure(*read_columns(path, 7)).items():
         emit(key, value)

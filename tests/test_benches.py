@@ -135,11 +135,44 @@ def test_rf_step_garbled_file_fails(tmp_path):
         rf_step.main(["rf_step", str(tmp_path / "rf_step.dat")])
 
 
+def arrival_waves(vreg_early=0.95, vreg_drift=0.0):
+    """A 4 us arrival whose VREG is flat from 2 us unless it drifts (V/us) over the last microsecond."""
+    time = np.linspace(0, 4e-6, 40001)
+    carrier = np.sin(2 * np.pi * 915e6 * time)
+    vrect = ramp(time, [(0, 0), (1e-6, 1.30), (1.5e-6, 1.26), (4e-6, 1.26)])
+    vreg = ramp(time, [(0, 0), (1e-6, vreg_early), (1.5e-6, 0.99), (2e-6, 1.0), (4e-6, 1.0)])
+    vreg = vreg + vreg_drift * 1e6 * (time - 3e-6).clip(0)
+    rst_n = ramp(time, [(0, 0), (1.9e-6, 0), (1.95e-6, 1.0), (4e-6, 1.0)])
+    rfa = 0.5 * vrect + 0.7 * carrier
+    rfb = 0.5 * vrect - 0.7 * carrier
+    xa = -0.1 * np.clip(carrier, 0, None)
+    xb = -0.1 * np.clip(-carrier, 0, None)
+    return time, vrect, vreg, rst_n, rfa, rfb, xa, xb
+
+
 def test_rf_step_file_prints_the_vreg_peak(tmp_path, capsys):
-    time, *columns = step_waves(vreg_early=1.12)
+    time, *columns = arrival_waves(vreg_early=1.12)
     write(tmp_path / "rf_step.dat", time, *columns)
     rf_step.main(["rf_step", str(tmp_path / "rf_step.dat")])
     assert figures(capsys.readouterr().out)["vreg_max_v"] == pytest.approx(1.12, abs=1e-3)
+
+
+def test_rf_step_settled_run_gives_the_later_of_two_peaks():
+    # a peak of 1.0 V that comes after an arrival at 0.95 V
+    assert rf_step.arrival(*arrival_waves())["vreg_max_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("drift", [3e-3, -3e-3])
+def test_rf_step_vreg_still_moving_gives_no_peak(tmp_path, capsys, drift):
+    # 3 mV/us on 120 pF is 0.36 uA, above the 0.2 uA that a settled VREG may carry
+    time, *columns = arrival_waves(vreg_early=0.9, vreg_drift=drift)
+    write(tmp_path / "rf_step.dat", time, *columns)
+    rf_step.main(["rf_step", str(tmp_path / "rf_step.dat")])
+    captured = capsys.readouterr()
+    printed = figures(captured.out)
+    assert "vreg_max_v" not in printed
+    assert printed["vrect_max_v"] == pytest.approx(1.30, abs=1e-3)
+    assert "vreg_max_v is not given" in captured.err
 
 
 def por_waves(rise=0.90, fall=0.84):

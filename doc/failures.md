@@ -617,14 +617,28 @@ its 0.5 to 2.5 MHz crossover.
 
 ldo_loop now breaks the loop at the pass gate (bench.loop, as for the
 limiter), and the own row ldo_phase_margin_rail adds the rail at 1.10 and
-1.32 V. No fix is built. More current in the cascodes (55.9 deg) and a
-resistor and capacitor from the pass gate to the rail (51.5 to 63.0 deg) met
-the margin, but each lets the compensation loop hold VREG's slope to about
-0.05 V/us at slow_cold on a cold start, and rf_start then missed its release
-and settling. Cascode current copied from the mirror, zero on a cold start
-until VREG nears its target, kept the start's speed and gave 45.9 to 55.6 deg
-in eight variants, but in seven of them the rail peaked above 1.32 V on the
--6 dBm start at typical (1.314 V as built), because VREG no longer sags and
-recharges during the rail's overshoot, and in five of six VREG was unsettled
-at the end of rf_start at fast_hot (doc/attempts/ldo_phase_margin_4.md). None
-of the four attempts is built, and both rows stay in signoff/pending.
+1.32 V. Four attempts met the margin in part or whole and were not built:
+more current in the cascodes (55.9 deg) and a resistor and capacitor from the
+pass gate to the rail (51.5 to 63.0 deg) slowed VREG's rise on a cold start,
+so that rf_start, then 7.5 to 17 us long, ended before the release or before
+VREG settled; cascode current copied from the mirror kept the start's speed
+(45.9 to 55.6 deg) but lifted the rail's peak on the -6 dBm start at typical
+past 1.32 V in seven of eight variants; and the first, the compensation
+resized, missed (36.6 deg at best, among its variants a Miller capacitor from
+VREG to the pass gate with no resistor). Run longer, the lead to the
+rail also lifted the rail's peak on the -6 dBm start at typical to 1.333 V
+(1.314 V as built; cold_start_clamp, 1.32 V), and the same lead to vss to
+1.324 V: with VREG under the loop's control the pass device no longer
+recharges VREG while the rail overshoots.
+
+The fix is a Miller lead across the pass device: 2 pF in series with
+0.28 Mohm (rhigh 1 x 200 um) from the pass gate to VREG. It splits the poles
+of the pass gate and VREG, and ldo_loop gives 61.9 to 83.4 deg over both rows
+(signoff sim, 2026-12-27). Tied to VREG, the capacitor slows VREG's last
+approach, so the pass device still charges VREG while the rail overshoots,
+and the -6 dBm start at typical peaks at 1.319 V. The start is slower: the
+reset releases at 7.2 us at typical and 17.1 us at slow_cold (7.45 and
+8.99 us before), and rf_start now runs 9, 16 and 26 us at fast_hot, typical
+and slow_cold so that VREG has settled in its last microsecond. VREG moves by
+up to 19.5 mV through the carrier steps (9.75 mV before), since the lead ties
+the pass gate to VREG above 0.28 MHz.

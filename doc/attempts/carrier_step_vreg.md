@@ -2,12 +2,31 @@
 
 The own row carrier_step_vreg holds rf_step.vreg_max_v, the highest VREG when
 a +10 dBm carrier rises in 1 us on an empty store, to 1.05 V at every corner.
-The drawn circuit gives 1.132 V at typical and 1.230 V at slow_cold (signoff
-sim of rf_step on 2026-12-25, measure.rf_step run again on its waveforms once
-it printed vreg_max_v) and 1.055 V at fast_hot (signoff sim of rf_step). The
-row stays unmet at every corner.
 
-## Analysis
+## Where it stands
+
+With the LDO's Miller lead (2 pF and 0.28 Mohm from the pass gate to VREG,
+circuit/ldo.spice) VREG no longer follows the rail up. It rises under the
+loop, and at the end of rf_step's 2 us it is still rising: 0.795 V at
+typical, 0.659 V at slow_cold and 0.907 V at fast_hot (signoff sim of rf_step,
+2026-12-27). measure.rf_step gives VREG's peak only where VREG has settled in
+the run's last microsecond, since the peak may otherwise come after the run,
+so CI does not measure the row and it stays in signoff/pending.
+
+The same rf_step runs made longer (ngspice on the decks that signoff wrote,
+10, 16 and 24 us) rose without overshoot and settled at 0.9988 V at
+fast_hot, 0.9993 V at typical and 0.9992 V at slow_cold, the highest VREG of
+each run, with the reset released at 2.9, 6.4 and 13.2 us. VREG's capacitor
+current fell below the settled check's 0.2 uA by 8, 13 and 21 us. Runs of 9,
+14 and 22 us in CI would add 39 us of carrier, some 45 to 52 CPU-minutes at
+the 70 to 80 CPU-seconds a simulated microsecond of the last CI run, and CI is
+already over its bound of 160 CPU-minutes (README, CI time).
+
+The analysis below and the three attempts were made on the LDO before the
+lead, when VREG followed the rail to 1.162 V at slow_cold, 1.149 V at typical
+and 1.065 V at fast_hot (CI run of tree cedc3fb).
+
+## Analysis, before the lead
 
 We saved the LDO's and bias's inner nodes in scratch copies of the rf_step
 runs. The bias runs from about 0.6 us. With VREG far below its target the
@@ -45,13 +64,5 @@ carrier_step_vreg_3.md (half the compensation with both). None was built.
 
 ## What is left
 
-A cascode bias that runs before the carrier has lifted VREG at slow_cold, and
-a start path whose slew is set by a current well above the pair's while VREG
-is low (a start-only tail, so no standing current), so that VREG rises at a
-few tenths of a volt a microsecond under the loop's control. Only one step
-toward the first was run: a 0.2 pF capacitor from the rail to vcas brought
-vcas to 0.88 V by 1.2 us at slow_cold, but VREG then rose more slowly and was
-still rising through 1.02 V when the 3 us scratch run ended, with the mirror
-only then turning on, so its peak is not known. A capacitor on vcas also
-couples rail steps into VREG (doc/failures.md, VREG followed vcas on a rail
-ramp), which the power-step rows would have to show.
+The row needs rf_step runs in CI long enough for VREG to settle, priced above.
+No change of the circuit is planned for it.
