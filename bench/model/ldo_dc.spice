@@ -17,24 +17,28 @@ xldo vrect_ldo vref ib_ldo en vreg vreg 0 ldo
 xpor vrect_por vreg vref ib_por rst_n 0 por
 iload vreg 0 dc 0
 
+* Each sweep runs down from the top of the rail's range, so that every point
+* starts from the regulating state. Swept up, the low end of the range has more
+* than one DC state (the reset's hysteresis and the self-biased bias), and a
+* point could land on another: VREG 0.46 V at a 0.965 V rail, slow_cold, 10 uA.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter iload dc = 0u
-dc vrail 0.9 1.34 0.005
+dc vrail 1.34 0.9 -0.005
 let rail_current = i(vmldo) + i(vmpor) + i(vmbias)
 wrdata ldo_dc_0u.dat v(vreg) rail_current
 alter iload dc = 10u
-dc vrail 0.9 1.34 0.005
+dc vrail 1.34 0.9 -0.005
 let rail_current = i(vmldo) + i(vmpor) + i(vmbias)
 wrdata ldo_dc_10u.dat v(vreg) rail_current
 alter iload dc = 20u
-dc vrail 0.9 1.34 0.005
+dc vrail 1.34 0.9 -0.005
 let rail_current = i(vmldo) + i(vmpor) + i(vmbias)
 wrdata ldo_dc_20u.dat v(vreg) rail_current
 alter iload dc = 30u
-dc vrail 0.9 1.34 0.005
+dc vrail 1.34 0.9 -0.005
 let rail_current = i(vmldo) + i(vmpor) + i(vmbias)
 wrdata ldo_dc_30u.dat v(vreg) rail_current
 .endc
