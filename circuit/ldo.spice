@@ -54,9 +54,11 @@ xmpass vreg gate vrect vrect sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=4
 * vss, the capacitor slows VREG's last approach, so on a cold start the pass
 * device still charges VREG while the rail overshoots: the -6 dBm start at
 * typical peaks at 1.319 V, against 1.324 V with the lead to vss and 1.333 V
-* with it to the rail.
-xrz gate gate_lead vss rhigh w=1u l=200u
-xcz gate_lead vreg cap_cmim w=36.46u l=36.46u
+* with it to the rail. The capacitor sits on the gate's side: in the other
+* order one mismatch sample of the reset's threshold ramp (por, tt, sample 16)
+* stopped with "timestep too small" at the reset's edge (doc/failures.md).
+xcz gate gate_lead cap_cmim w=36.46u l=36.46u
+xrz gate_lead vreg vss rhigh w=1u l=200u
 
 * compensation, 5 pF from vreg to the cascode source
 * On dref rather than the pass gate, it leaves the gate tied to vreg only

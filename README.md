@@ -29,8 +29,9 @@ conducts (a 1/50 replica of the shunt current, held to 4 to 10 uA by a
 21 kohm resistor, feeds its tail) and on a positive error, so the clamp
 follows a carrier that rises from -6 to +10 dBm in 1 us. The LDO's
 compensation capacitor drives the cascode source of its amplifier rather than
-the pass gate, so the pass gate follows the rail and VREG holds through steps
-of the rail.
+the pass gate, and a Miller lead of 2 pF and 0.28 Mohm from the pass gate to
+VREG splits the poles of the pass gate and VREG, so the loop through that
+capacitor keeps its phase margin.
 
 ## Results
 
@@ -91,41 +92,45 @@ stay unmet and are listed in `signoff/pending`.
 
 In that run every other row was met, all three planted faults of
 signoff/ikaria.toml were caught (por hysteresis tap, test-mode leg codes,
-LDO divider segment), and the run ended SIGNOFF OPEN, with only the eight rows
+LDO divider segment), and the run ended SIGNOFF OPEN, with only the six rows
 above and the CI budget in signoff/pending. signoff/bridge.toml and
 signoff/limiter.toml ended SIGNOFF PASS in the same run, the bridge's layout
-fault caught. device_stress, carrier_step_vreg and cold_start_clamp hold
-three recorded attempts each and ldo_phase_margin four (doc/attempts/). The
-port_limiting rows share device_stress's attempts, whose best met two of their
-three bounds and was stopped for its loop, so they are not marked out of
-reach, and neither are the two LDO rows, whose attempts met 45 deg at the cost
-of start-up rows.
+fault caught. device_stress and cold_start_clamp hold three recorded attempts
+each (doc/attempts/). The port_limiting rows share device_stress's attempts,
+whose best met two of their three bounds and was stopped for its loop, so
+they are not marked out of reach, and neither is carrier_step_vreg, which CI
+does not measure.
 
-At slow_cold VREG still follows the rail at the end of the 2 us carrier step,
-and its peak depends on when the LDO's amplifier takes hold, which small
-changes move: carrier_step_vreg read 1.230 V in the CI run of tree 12e2f82,
-1.151 V with the LDO's twelve output plates (tree 27307f8) and 1.162 V with
-the limiter's replica current limited (tree cedc3fb).
+On a +10 dBm arrival VREG rises under the LDO's loop and no longer follows
+the rail: at the end of rf_step's 2 us it is 0.659 V at slow_cold, 0.795 V at
+typical and 0.907 V at fast_hot, still rising. measure.rf_step gives VREG's
+peak only where VREG has settled in the run's last microsecond, so CI does not
+measure carrier_step_vreg. The same runs made 10, 16 and 24 us long outside
+CI settled without overshoot at 0.9988 to 0.9993 V, against 1.05 V; runs that
+long in CI would add some 45 to 52 CPU-minutes
+(doc/attempts/carrier_step_vreg.md).
 
-The eight unmet rows come in four groups. Each port of the bridge peaks at the
+The five unmet rows come in two groups. Each port of the bridge peaks at the
 rail plus the upper leg's drop, so the bridge devices see 1.67 to 1.86 V at
 -6 dBm and 1.93 to 2.15 V at +10 dBm against the 1.5 V rating of the lv
 devices. 1.5 V would need both legs under 0.25 V at their peaks, and the three
 attempts at port-side limiting (doc/attempts/device_stress.md), the most it
 could give being the -6 dBm figure, did not bring +10 dBm down to -6 dBm
 (best, not built: 1.749 V against 1.705 V at typical with a loop close to
-instability). On a +10 dBm carrier arriving on an empty store VREG follows the
-rail up before the LDO's amplifier takes hold
-(doc/attempts/carrier_step_vreg.md), and on a -6 dBm start the rail
-overshoots at slow_cold when the limiter's hold lets go
-(doc/attempts/cold_start_clamp.md). The LDO's loop through its compensation
-capacitor passes a cascode of 6 to 9 uS, which leaves it 29.7 to 44 deg of
-phase margin. More current in the cascode and a lead from the pass gate to
-the rail each met 45 deg, but let that loop slow VREG's rise on a cold start
-past the end of rf_start's run. Cascode current that follows the mirror's
-kept the start's speed and met 45 deg, but each of its variants let the
-rail's peak on the -6 dBm start at typical pass 1.32 V or left VREG unsettled
-at fast_hot, so none was built (doc/attempts/ldo_phase_margin.md).
+instability). On a -6 dBm start the rail overshoots at slow_cold when the
+limiter's hold lets go (doc/attempts/cold_start_clamp.md).
+
+The LDO's loop through its compensation capacitor passes a cascode of 6 to
+9 uS, which left it 29.7 to 44 deg of phase margin. A Miller lead across the
+pass device, 2 pF and 0.28 Mohm from the pass gate to VREG, gives 61.9 deg at
+worst over both LDO rows. It slows the start: the reset releases at 4.8, 7.2
+and 17.1 us at fast_hot, typical and slow_cold, and rf_start runs 9, 16 and
+26 us there so that VREG has settled in its last microsecond. Through the
+carrier steps VREG now moves by up to 19.5 mV, against 9.75 mV without the
+lead (doc/failures.md). At slow_cold with no load and a 1.32 V rail the loop
+gain broken at the pass gate has a pair of right-half-plane poles near 1 kHz,
+so ldo_loop prints a gain margin of -43 dB there; the closed loop is stable
+(doc/crossings.md).
 
 The drawn blocks have their own configurations, signoff/bridge.toml and
 signoff/limiter.toml, each with DRC, LVS, extraction, one row on the block

@@ -19,7 +19,7 @@ at 49 to 57 CPU-seconds a simulated microsecond (README).
 ## Candidates
 
 Each candidate was measured before it was kept. The runs are `signoff sim`
-runs or ngspice runs of a deck that signoff had written, on 2026-12-26.
+runs or ngspice runs of a deck that signoff had written, on 2026-12-26 and 27.
 
 | candidate | run | before | after | kept |
 |---|---|---|---|---|
@@ -34,6 +34,8 @@ runs or ngspice runs of a deck that signoff had written, on 2026-12-26.
 | rf_power_step of 5 us | rf_power_step, tt and slow_cold | 8 us | steps up settled, steps down not (+1.41 uA at slow_cold) | up 4 us, down 8 us |
 | rf_start of 10 us | rf_start at three corners | 16 us | fast_hot settled; typical (+1.16 uA) and slow_cold (-9.8 uA) not, because VREG recovers for several microseconds after the release | no |
 | rf_start as long as each corner needs, picked by the temperature in the deck | rf_start at three corners | 16 us | 7.5 us at fast_hot (0.04 uA of VREG capacitor current), 14 us at typical (0.04 uA), 17 us at slow_cold (0.18 uA at 16 us, 0.09 uA at 17 us) | yes |
+| rf_start as long as each corner needs with the LDO's Miller lead, whose start is slower | rf_start at three corners, runs of 16, 20 and 32 us cut afterwards | 7.5, 14 and 17 us | 9 us at fast_hot (0.05 uA of VREG capacitor current), 16 us at typical (0.07 uA), 26 us at slow_cold (0.08 uA); 12.5 us more carrier | yes |
+| rf_step run until VREG settles, so that it shows VREG's peak | rf_step at three corners, runs of 10, 16 and 24 us cut afterwards | 2 us | 9, 14 and 22 us (0.05, 0.06 and 0.08 uA); 39 us more carrier, 45 to 52 CPU-minutes | no: CI is over its bound, and carrier_step_vreg stays unmeasured in CI |
 | efficiency of 3 us | efficiency, tt, -6 dBm | 4 us | 24.567% against 24.58%, settled (0.20 uA against 1.1 uA) | yes |
 | por at a 500 ns step | por, tt and 30 samples | 100 ns, 18 s a run | 7 s a run, thresholds moved by 0.06 mV, but sample 22 stopped with "timestep too small" | no |
 

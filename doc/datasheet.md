@@ -16,8 +16,10 @@ capacitor from the rail, and a hold keeps the shunt gate at vss until the rail
 passes about 0.97 V, so the limiter cannot load the store while it charges.
 The limiter's amplifier speeds up once the shunt conducts, by a few
 microamperes of tail current from a replica of the shunt, and on a positive
-error, and the LDO's compensation capacitor drives a cascode source of its
-amplifier, so VREG holds through carrier steps from -6 to +10 dBm in 1 us.
+error. The LDO's compensation capacitor drives a cascode source of its
+amplifier, and a Miller lead of 2 pF and 0.28 Mohm across its pass device
+holds the loop's phase margin; VREG holds within 20 mV through carrier steps
+from -6 to +10 dBm in 1 us.
 
 A Verilog-A model (model/ikaria.va) stands for the whole front end in long
 sweeps. Each leg follows a diode-connected MOS law with its off current and
@@ -153,15 +155,16 @@ onset the rail settles where the bridge's output meets the rail load, and VREG
 follows it in dropout: 0.905 V at typical, 0.734 V at slow_cold and 0.995 V
 at fast_hot, where the row alone holds.
 
-The start-up rows above that are not met stay so after three recorded
-attempts each. On a +10 dBm carrier arriving on an empty store VREG follows
-the rail up while the LDO's amplifier is still coming out of its start
-(doc/attempts/carrier_step_vreg.md), and on a -6 dBm start the rail
-overshoots at slow_cold when the limiter's hold lets go, because the shunt
-gate must still charge its Miller capacitor to the working level
-(doc/attempts/cold_start_clamp.md). An integrator should allow for VREG up to
-1.16 V (1.15 V at typical) for about a microsecond on a strong carrier's
-arrival.
+cold_start_clamp, the rail's peak through the -6 dBm start, is not met at
+slow_cold after three recorded attempts: the rail overshoots when the
+limiter's hold lets go, because the shunt gate must still charge its Miller
+capacitor to the working level (doc/attempts/cold_start_clamp.md). VREG's
+peak on a +10 dBm arrival is not measured in CI: the 2 us run ends while VREG
+still rises under the LDO's loop (0.66 to 0.91 V). Runs of the same bench
+made 10 to 24 us long outside CI settled without overshoot, at 0.9993 V at
+most (doc/attempts/carrier_step_vreg.md). The LDO's Miller lead slows the
+start from an empty store: the reset releases up to 17.1 us after a -6 dBm
+carrier starts (slow_cold) and 13.2 us after a +10 dBm one.
 
 ## Typical curves
 

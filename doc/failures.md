@@ -469,8 +469,10 @@ VREG passes 1.0 V, and at slow_cold the cascode bias is still starting. A lead
 capacitor on the divider, a smaller mirror and half the compensation brought
 the slow_cold peak to 0.92 to 1.10 V in scratch runs, but each either left it
 above 1.05 V or let VREG sag toward the reset threshold for a microsecond
-after the peak. Not fixed; the analysis and the attempts are in
-doc/attempts/carrier_step_vreg.md.
+after the peak. Not fixed by those attempts (doc/attempts/carrier_step_vreg.md).
+The LDO's Miller lead (below) ended it: VREG rises under the loop, and rf_step
+runs of 10 to 24 us outside CI settled without overshoot at 0.9993 V at most.
+CI's 2 us run cannot show that peak, so carrier_step_vreg is not measured there.
 
 ## Rail overshoot on a -6 dBm start
 
@@ -483,6 +485,8 @@ most 12 mV in a scratch start with a fitted current source for the bridge. An
 LDO with half the compensation, a quarter-width mirror and a lead capacitor
 gave 1.335 V at slow_cold in a full rf_start run but 1.326 V at typical. Not
 fixed; the analysis and the attempts are in doc/attempts/cold_start_clamp.md.
+With the LDO's Miller lead (below) the rail peaks at 1.319 V at typical and
+1.327 V at slow_cold.
 
 ## Model sweep at -10 dBm not settled in one run
 
@@ -642,3 +646,16 @@ reset releases at 7.2 us at typical and 17.1 us at slow_cold (7.45 and
 and slow_cold so that VREG has settled in its last microsecond. VREG moves by
 up to 19.5 mV through the carrier steps (9.75 mV before), since the lead ties
 the pass gate to VREG above 0.28 MHz.
+
+## Reset ramp stopped at the reset's edge after the LDO's Miller lead
+
+With the lead built as a resistor from the pass gate and a capacitor to VREG,
+mismatch sample 16 of the reset's threshold ramp (por, tt) stopped in the
+clean-clone CI run of tree db08119 with "timestep too small" at 663 us, the
+reset's edge on the ramp back up, the stop recorded above under DC-force runs.
+Removing the lead node's 2 fF, raising it to 20 fF, or swapping the order of
+the resistor and capacitor each let that sample finish (ngspice on the CI
+run's deck). With the capacitor on the gate's side and the resistor on
+VREG's, all 33 runs of por in that CI run (3 corners and 30 typical samples)
+finished, with the same thresholds to 0.1 mV at the corners. The circuit keeps
+that order.

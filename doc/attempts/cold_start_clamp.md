@@ -2,10 +2,12 @@
 
 The own row cold_start_clamp holds rf_start.vrect_max_v, the highest VRECT
 while a -6 dBm carrier rises in 1 us on an empty store, to the 1.32 V of the
-clamp row, at typical and slow_cold. The drawn circuit gives 1.314 V at
+clamp row, at typical and slow_cold. With the LDO's Miller lead the circuit
+gives 1.319 V at typical and 1.327 V at slow_cold (signoff sim of rf_start,
+2026-12-27). The row stays unmet at slow_cold. The analysis and the attempts
+below were made on the LDO before the lead, when the circuit gave 1.314 V at
 typical and 1.358 V at slow_cold (signoff sim of rf_start with the synthesised
-test-mode netlist, the figures recorded in signoff/pending on 2026-12-25). The
-row stays unmet at slow_cold.
+test-mode netlist, 2026-12-25).
 
 ## Analysis
 
