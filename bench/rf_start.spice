@@ -30,11 +30,12 @@ set num_threads=1
 
 * run length by the corner's temperature, so that VREG has settled in the last
 * microsecond after the release. The LDO's loop sets VREG's last approach, so
-* the reset releases late and VREG settles slowly. In runs of 16, 20 and 32 us:
-* fast_hot releases at 4.8 us, and VREG's capacitor current over the microsecond
-* before 9 us is 0.05 uA. Typical releases at 7.2 us, 0.07 uA before 16 us.
-* slow_cold releases at 17.1 us, 0.20 uA before 24 us and 0.08 uA before 26 us,
-* against the 0.2 uA that the settled check allows.
+* the reset releases late and VREG settles slowly. fast_hot releases at 4.8 us,
+* and VREG's capacitor current over the microsecond before 9 us is 0.05 uA.
+* Typical releases at 7.3 us, 0.07 uA before 16 us. slow_cold releases at
+* 16.7 us, 0.07 uA before 26 us, against the 0.2 uA that the settled check
+* allows (CI run of 2026-12-27). In longer runs with the lead's resistor on the
+* gate's side, slow_cold gave 0.20 uA before 24 us.
 if $temp > 50
   let stop_time = 9u
 else

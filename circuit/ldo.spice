@@ -47,16 +47,17 @@ xmpass vreg gate vrect vrect sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=4
 * cascode, which above about 0.2 MHz sets that path's current instead of the
 * capacitor, so without the lead the pass gate and vreg act as two integrators
 * near that loop's crossover: 29.7 deg at worst (ldo_loop, broken at the pass
-* gate). The lead splits those two poles: 61.9 deg at worst.
-* rhigh 1 x 200 um, 0.28 Mohm at typical, puts the lead's zero near 0.28 MHz;
-* 0.57 Mohm gave 51.7 deg and 0.18 Mohm 56.1 deg. 1 pF gave 51.8 deg at best,
-* 3 pF 67.0 deg but a slower start. Tied to vreg rather than to the rail or
-* vss, the capacitor slows VREG's last approach, so on a cold start the pass
-* device still charges VREG while the rail overshoots: the -6 dBm start at
-* typical peaks at 1.319 V, against 1.324 V with the lead to vss and 1.333 V
-* with it to the rail. The capacitor sits on the gate's side: in the other
-* order one mismatch sample of the reset's threshold ramp (por, tt, sample 16)
-* stopped with "timestep too small" at the reset's edge (doc/failures.md).
+* gate). The lead splits those two poles: 62.0 deg at worst.
+* rhigh 1 x 200 um, 0.28 Mohm at typical, puts the lead's zero near 0.28 MHz.
+* With the resistor on the gate's side, 0.57 Mohm gave 51.7 deg and 0.18 Mohm
+* 56.1 deg; 1 pF gave 51.8 deg at best, 3 pF 67.0 deg but a slower start.
+* Tied to vreg rather than to the rail or vss, the capacitor slows VREG's last
+* approach, so on a cold start the pass device still charges VREG while the
+* rail overshoots: the -6 dBm start at typical peaks at 1.319 V, against
+* 1.324 V with the lead to vss and 1.333 V with it to the rail. The capacitor
+* sits on the gate's side: in the other order one mismatch sample of the
+* reset's threshold ramp (por, tt, sample 16) stopped with "timestep too
+* small" at the reset's edge (doc/failures.md).
 xcz gate gate_lead cap_cmim w=36.46u l=36.46u
 xrz gate_lead vreg vss rhigh w=1u l=200u
 

@@ -345,8 +345,9 @@ findings are all that covers them.
      - high
      - The bridge and limiter simulated with their fingers merged, RF runs
        as long as their settled check needs and no longer, and the longest
-       rows first (doc/ci_budget.md). The clean-clone CI run takes 128
-       CPU-minutes, within 160, with no row, corner or sample dropped.
+       rows first (doc/ci_budget.md). The clean-clone CI run took 128
+       CPU-minutes (tree 5ab4c9b); it now takes 230.8 (tree 19f66a8), on a
+       slower machine and with the longer rf_start, over 160.
      - The README's CI table. The aim of 100 CPU-minutes stays open
        (ci_cpu_minutes in signoff/pending).
    * - LR8. The LDO's output plates cannot be drawn
@@ -412,6 +413,6 @@ findings are all that covers them.
    * - LR15. LDO loop broken at its sense pin
      - Broken at the pass gate: 29.7 deg at worst.
      - high
-     - Miller lead, 2 pF and 0.28 Mohm, pass gate to VREG: 61.9 deg at worst.
+     - Miller lead, 2 pF and 0.28 Mohm, pass gate to VREG: 62.0 deg at worst.
        Slower start.
      - ldo_phase_margin, ldo_phase_margin_rail

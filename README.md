@@ -35,48 +35,48 @@ capacitor keeps its phase margin.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-26 (`.ci/run`
-with an empty HOME on tree 5033b6d, build folder
+The figures below come from the clean-clone CI run of 2026-12-27 (`.ci/run`
+with an empty HOME on tree 19f66a8, build folder
 `build/signoff/ikaria/spec/BENCH/RUN`), with the bridge and limiter drawn and
 extracted by Magic (capacitance only, each device's fingers merged by
 layout/merge_fingers.py) and the other blocks as schematics with estimated
 wire loads. The run column names the bench, corner and parameters of the
 worst value. Rows marked (own) are the project's own, and the rows in bold
-stay unmet and are listed in `signoff/pending`.
+stay unmet or unmeasured and are listed in `signoff/pending`.
 
 | row | limit | worst figure | run | from |
 |---|---|---|---|---|
-| main_typical | at most 50 mV | 0.531 mV | rf, tt, 0 dBm | extracted core |
-| main_corners | at most 50 mV | 1.05 mV | rf, fast_hot, 0 dBm | extracted core |
-| regulation | at most 50 mV | 1.14 mV (1.05 mV at +10 dBm, fast_hot) | rf, fast_hot, -6 dBm | extracted core |
-| regulation_mismatch | at most 50 mV | 5.09 mV | rf, tt, -6 dBm, sample 7 of 8 | extracted core |
+| main_typical | at most 50 mV | 0.389 mV | rf, tt, 0 dBm | extracted core |
+| main_corners | at most 50 mV | 0.886 mV | rf, fast_hot, 0 dBm | extracted core |
+| regulation | at most 50 mV | 1.70 mV (0.719 mV at +10 dBm, fast_hot) | rf, fast_hot, -6 dBm | extracted core |
+| regulation_mismatch | at most 50 mV | 2.10 mV | rf, tt, -6 dBm, sample 1 of 8 | extracted core |
 | clamp | at most 1.32 V | 1.261 V | rf, slow_cold, +10 dBm | extracted core |
 | clamp_mismatch | at most 1.32 V | 1.262 V | rf, tt, +10 dBm, sample 8 of 8 | extracted core |
 | limiter_phase_margin | at least 45 deg | 53.7 deg | limiter_loop, fast_hot, 10 uA | extracted limiter, broken at the shunt's gate |
-| efficiency | at least 15 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
-| efficiency_stretch | at least 20 % | 24.6 % | efficiency, tt, -6 dBm | extracted core |
-| **ldo_phase_margin** | at least 45 deg | **32.2 deg, unmet** (33.7 deg at tt, 36.6 deg at fast_hot) | ldo_loop, slow_cold, 20 uA | schematic, broken at the pass device's gate |
+| efficiency | at least 15 % | 24.5 % | efficiency, tt, -6 dBm | extracted core |
+| efficiency_stretch | at least 20 % | 24.5 % | efficiency, tt, -6 dBm | extracted core |
+| ldo_phase_margin | at least 45 deg | 62.0 deg (64.4 deg at tt, 67.9 deg at slow_cold) | ldo_loop, fast_hot, 0 uA | schematic, broken at the pass device's gate |
 | reset_rise | 0.85 to 0.95 V | 0.900 to 0.901 V | por, all three corners | schematic |
 | reset_hysteresis | at least 40 mV | 63.4 mV | por, fast_hot | schematic |
-| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.905 V, all 30 samples | por, tt, 30 samples | schematic |
-| reset_hysteresis_mismatch | at least 40 mV | 63.2 mV, all 30 samples | por, tt, sample 10 | schematic |
-| startup | at most 100 us | 1.79 us | startup, slow_cold | schematic |
+| reset_rise_mismatch | 0.85 to 0.95 V | 0.895 to 0.907 V, all 30 samples | por, tt, 30 samples | schematic |
+| reset_hysteresis_mismatch | at least 40 mV | 62.9 mV, all 30 samples | por, tt, sample 12 | schematic |
+| startup | at most 100 us | 8.78 us | startup, slow_cold | schematic |
 | quiescent | at most 8 uA | 3.97 uA | iq, tt | schematic |
-| readback | at most 20 mV | 1.49 mV | readback, tt, leg 2 | schematic |
+| readback | at most 20 mV | 1.49 mV | readback, tt, leg 4 | schematic |
 | regulation_model | at most 50 mV | 0.609 mV | model, fast_hot | model fitted at the corner to the extracted bridge and limiter and the other blocks' schematics |
-| model_agreement | at most 40 mV | 1.80 mV | model_agreement, fast_hot | model against the extracted core at -6, -1 and +4 dBm |
+| model_agreement | at most 40 mV | 1.73 mV | model_agreement, fast_hot | model against the extracted core at -6, -1 and +4 dBm |
 | logic_bench | 0 mismatches | 0 | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
 | flow_violations | 0 | 0 | flow | stock flow |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 5.348 ns, 5.739 ns | flow | stock flow, 5% derate |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 4.338 ns, 4.136 ns | flow | stock flow, 5% derate |
-| carrier_step (own) | at most 1.32 V | 1.313 V | rf_step, fast_hot | extracted core |
+| carrier_step (own) | at most 1.32 V | 1.315 V | rf_step, fast_hot | extracted core |
 | carrier_step_rail (own) | at least 1.10 V | 1.260 V | rf_step, slow_cold | extracted core |
-| cold_start_release (own) | at most 100 us | 8.99 us (7.45 us at tt, 4.52 us at fast_hot) | rf_start, slow_cold | extracted core |
-| cold_start_regulation (own) | at most 50 mV | 1.97 mV (1.20 mV at tt, 1.33 mV at fast_hot) | rf_start, slow_cold | extracted core |
-| power_step_up (own) | at most 50 mV | 9.75 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
+| cold_start_release (own) | at most 100 us | 16.7 us (7.31 us at tt, 4.80 us at fast_hot) | rf_start, slow_cold | extracted core |
+| cold_start_regulation (own) | at most 50 mV | 1.97 mV (1.95 mV at tt, 1.68 mV at fast_hot) | rf_start, slow_cold | extracted core |
+| power_step_up (own) | at most 50 mV | 15.2 mV | rf_power_step, slow_cold, +10 dBm | extracted core |
 | power_step_up_clamp (own) | at most 1.32 V | 1.309 V | rf_power_step, slow_cold, +10 dBm | extracted core |
-| power_step_down (own) | at most 50 mV | 8.43 mV | rf_power_step, slow_cold, -6 dBm | extracted core |
+| power_step_down (own) | at most 50 mV | 19.3 mV | rf_power_step, slow_cold, -6 dBm | extracted core |
 | power_step_down_clamp (own) | at most 1.32 V | 1.261 V | rf_power_step, slow_cold, -6 dBm | extracted core |
 | limiter_phase_margin_between (own) | at least 45 deg | 50.5 deg | limiter_loop, fast_hot, 0.3 mA (3 mA: 64.5 deg, slow_cold) | extracted limiter, broken at the shunt's gate |
 | limiter_ring (own) | at most 0.1 | 0.00031 | limiter_loop, tt, 1 mA | extracted limiter |
@@ -85,10 +85,10 @@ stay unmet and are listed in `signoff/pending`.
 | **port_limiting_tt (own)** | at most 1.764 V (the -6 dBm figure) | **2.048 V, unmet** | rf, tt, +10 dBm | extracted core |
 | **port_limiting_slow_cold (own)** | at most 1.862 V (the -6 dBm figure) | **2.148 V, unmet** | rf, slow_cold, +10 dBm | extracted core |
 | **port_limiting_fast_hot (own)** | at most 1.674 V (the -6 dBm figure) | **1.933 V, unmet** | rf, fast_hot, +10 dBm | extracted core |
-| **carrier_step_vreg (own)** | at most 1.05 V | **1.162 V, unmet** (1.149 V at tt, 1.065 V at fast_hot) | rf_step, slow_cold | extracted core |
-| **cold_start_clamp (own)** | at most 1.32 V | **1.345 V, unmet** (1.314 V at tt and 1.301 V at fast_hot, met) | rf_start, slow_cold | extracted core |
-| **ldo_phase_margin_rail (own)** | at least 45 deg | **29.7 deg, unmet** | ldo_loop, slow_cold, 20 uA, 1.32 V rail | schematic, broken at the pass device's gate |
-| sensitivity (stretch, gates nothing) | at most 50 mV | 266 mV, missed (95.4 mV at tt, 5.50 mV at fast_hot) | rf, slow_cold, -10 dBm | extracted core |
+| **carrier_step_vreg (own)** | at most 1.05 V | **not measured**: VREG still rises at the end of the 2 us run (0.657 to 0.903 V) | rf_step, every corner | extracted core |
+| **cold_start_clamp (own)** | at most 1.32 V | **1.327 V, unmet** (1.319 V at tt and 1.301 V at fast_hot, met) | rf_start, slow_cold | extracted core |
+| ldo_phase_margin_rail (own) | at least 45 deg | 62.0 deg (65.7 deg at slow_cold, 20 uA) | ldo_loop, fast_hot, 0 uA, 1.32 V rail | schematic, broken at the pass device's gate |
+| sensitivity (stretch, gates nothing) | at most 50 mV | 266 mV, missed (95.4 mV at tt, 5.48 mV at fast_hot) | rf, slow_cold, -10 dBm | extracted core |
 
 In that run every other row was met, all three planted faults of
 signoff/ikaria.toml were caught (por hysteresis tap, test-mode leg codes,
@@ -102,13 +102,13 @@ they are not marked out of reach, and neither is carrier_step_vreg, which CI
 does not measure.
 
 On a +10 dBm arrival VREG rises under the LDO's loop and no longer follows
-the rail: at the end of rf_step's 2 us it is 0.659 V at slow_cold, 0.795 V at
-typical and 0.907 V at fast_hot, still rising. measure.rf_step gives VREG's
+the rail: at the end of rf_step's 2 us it is 0.657 V at slow_cold, 0.786 V at
+typical and 0.903 V at fast_hot, still rising. measure.rf_step gives VREG's
 peak only where VREG has settled in the run's last microsecond, so CI does not
 measure carrier_step_vreg. The same runs made 10, 16 and 24 us long outside
-CI settled without overshoot at 0.9988 to 0.9993 V, against 1.05 V; runs that
-long in CI would add some 45 to 52 CPU-minutes
-(doc/attempts/carrier_step_vreg.md).
+CI (with the lead's resistor on the gate's side) settled without overshoot at
+0.9988 to 0.9993 V, against 1.05 V; runs that long in CI would add some 45 to
+52 CPU-minutes (doc/attempts/carrier_step_vreg.md).
 
 The five unmet rows come in two groups. Each port of the bridge peaks at the
 rail plus the upper leg's drop, so the bridge devices see 1.67 to 1.86 V at
@@ -122,11 +122,11 @@ limiter's hold lets go (doc/attempts/cold_start_clamp.md).
 
 The LDO's loop through its compensation capacitor passes a cascode of 6 to
 9 uS, which left it 29.7 to 44 deg of phase margin. A Miller lead across the
-pass device, 2 pF and 0.28 Mohm from the pass gate to VREG, gives 61.9 deg at
-worst over both LDO rows. It slows the start: the reset releases at 4.8, 7.2
-and 17.1 us at fast_hot, typical and slow_cold, and rf_start runs 9, 16 and
+pass device, 2 pF and 0.28 Mohm from the pass gate to VREG, gives 62.0 deg at
+worst over both LDO rows. It slows the start: the reset releases at 4.8, 7.3
+and 16.7 us at fast_hot, typical and slow_cold, and rf_start runs 9, 16 and
 26 us there so that VREG has settled in its last microsecond. Through the
-carrier steps VREG now moves by up to 19.5 mV, against 9.75 mV without the
+carrier steps VREG now moves by up to 19.3 mV, against 9.75 mV without the
 lead (doc/failures.md). At slow_cold with no load and a 1.32 V rail the loop
 gain broken at the pass gate has a pair of right-half-plane poles near 1 kHz,
 so ldo_loop prints a gain margin of -43 dB there; the closed loop is stable
@@ -183,50 +183,46 @@ run of 2026-12-25 took 74 minutes on two cores.
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME (`time bash .ci/run`, tree
-7979c65, 2026-12-27, 8 cores and no other work on the machine) passed in 35
-min 14 s of wall time and 206.3 CPU-minutes (user 204.5 plus sys 1.8): unit
-tests 396 passed, then signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml
+19f66a8, 2026-12-27, 8 cores and no other work on the machine) passed in 47
+min 7 s of wall time and 230.8 CPU-minutes (user 229.1 plus sys 1.7): unit
+tests 399 passed, then signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml
 SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS, with each row's worst
 figure as in the results table. That misses the hard bound of 160 CPU-minutes
-by 46.3 CPU-minutes, and the aims of 100 CPU-minutes and 20 minutes too; all
-three stand in signoff/pending (ci_cpu_minutes). The benches are those of tree
-5033b6d, which took 25 min 46 s and 151.4 CPU-minutes (user 150.2 plus sys
-1.2) on 2026-12-26, within the bound by 8.6. The machine was slower: the rf
-runs near -6 dBm took 70 to 80 CPU-seconds a simulated microsecond against 49
-to 57 before, and the rf_step deck at typical, run alone after CI, 68 (135.5
-CPU-seconds for 2 us). A second clean-clone run on tree 259b0e0, whose code
-differs only in how the phase-margin measure treats a phase above +180 deg,
-gave the same figures in 24 min 2 s and 143.7 CPU-minutes (user 142.5 plus sys
-1.2). The same benches less 18 short AC runs of ldo_loop took 146.7
-CPU-minutes (tree cedc3fb) and 156.1 CPU-minutes (tree 678fa1f) in two
-clean-clone runs earlier the same day, and two runs before that, whose figures
-agreed to the last digit, took 128.3 CPU-minutes (tree 5ab4c9b) and 156.0
-CPU-minutes (tree 27307f8, after a restart of the machine), so the machine's
-speed alone moved the total by a fifth between those runs. doc/ci_budget.md
-gives what was measured to get here and the price of the reader-field runs.
+by 70.8, and the aims of 100 CPU-minutes and 20 minutes too; all three stand
+in signoff/pending (ci_cpu_minutes). On a machine with 2 cores the same run
+would take about two hours, at the limit of CI's 120 minutes. The LDO's
+Miller lead made rf_start 12.5 us longer (9, 16 and 26 us against 7.5, 14
+and 17 us), about 14 CPU-minutes at this run's speed; the rest of the rise
+since tree 7979c65 (206.3 CPU-minutes on the same day, 151.4 on tree 5033b6d
+the day before with the benches of 7979c65) is the machine's speed: the rf
+runs took 78 CPU-seconds a simulated microsecond, against 70 to 80 near
+-6 dBm in the run of 7979c65 and 49 to 57 before. An earlier clean-clone run
+of this change (tree db08119) took 53 min 25 s and 256.9 CPU-minutes and
+failed on one mismatch sample of the reset's ramp (doc/failures.md).
+doc/ci_budget.md gives what was measured to get here and the price of the
+reader-field runs.
 
-Each bench of signoff/ikaria.toml in the run of tree cedc3fb, from the times
-of its run folders; ldo_loop has since grown from 9 to 27 AC runs, which
-this table does not count. Every ngspice run is one thread and no more runs than
+Each bench of signoff/ikaria.toml in the run of tree 19f66a8, from the times
+of its run folders. Every ngspice run is one thread and no more runs than
 cores ran at once, so a run's wall time is close to its CPU time.
 
 | bench | runs | CPU-minutes | longest run (wall) | carrier simulated | CPU-seconds a simulated microsecond |
 |---|---|---|---|---|---|
-| rf | 28 | 49.3 | 2.2 min (slow_cold, -6 dBm) | 58.1 us (2.5 us near -6 dBm, 1.8 us elsewhere) | 51 |
-| rf_start | 3 | 31.6 | 13.7 min (slow_cold) | 38.5 us (7.5, 14 and 17 us) | 49 |
-| rf_power_step | 4 | 20.6 | 6.8 min (tt, down to -6 dBm) | 24 us (4 us up, 8 us down) | 52 |
-| model_agreement | 3 | 16.1 | 5.5 min (slow_cold) | 18.3 us, with the model's block runs and fit | 53 at most |
-| por | 33 | 9.9 | 0.4 min | 1.1 ms of pad ramp at a 100 ns step | |
-| rf_step | 3 | 5.7 | 1.9 min (tt) | 6 us | 57 |
-| efficiency | 1 | 2.5 | 2.5 min | 3 us | 50 |
-| model | 3 | 0.9 | 0.3 min (slow_cold) | block runs, fit and model runs | |
-| flow | 1 | 0.7 | 0.7 min | | |
-| limiter_loop, ldo_loop, readback, startup, iq, logic | 41 | 1.6 | 0.1 min | 3.3 us of current-fed rail in each of the 3 ringing runs | |
-| all benches | 120 | 138.9 | | | |
+| rf | 28 | 75.6 | 3.6 min (slow_cold, -6 dBm) | 58.1 us (2.5 us near -6 dBm, 1.8 us elsewhere) | 78 |
+| rf_start | 3 | 58.4 | 29.8 min (slow_cold) | 51 us (9, 16 and 26 us) | 69 |
+| rf_power_step | 4 | 29.0 | 9.3 min (tt, down to -6 dBm) | 24 us (4 us up, 8 us down) | 73 |
+| model_agreement | 3 | 23.5 | 8.0 min (slow_cold) | 18.3 us, with the model's block runs and fit | 77 at most |
+| por | 33 | 16.5 | 0.6 min | 1.1 ms of pad ramp at a 100 ns step | |
+| rf_step | 3 | 7.5 | 2.6 min (slow_cold) | 6 us | 75 |
+| efficiency | 1 | 4.1 | 4.1 min | 3 us | 82 |
+| model | 3 | 1.3 | 0.5 min (slow_cold) | block runs, fit and model runs | |
+| flow | 1 | 0.9 | 0.9 min | | |
+| limiter_loop, ldo_loop, readback, startup, iq, logic | 59 | 3.4 | 0.2 min | 3.3 us of current-fed rail in each of the 3 ringing runs | |
+| all benches | 138 | 220.3 | | | |
 
 The rest (signoff/bridge.toml and signoff/limiter.toml, the unit tests, the
 builds, DRC, LVS, extraction and the planted faults) took the remaining
-7.8 CPU-minutes. The runs near -6 dBm are the longest of the rf bench,
+10.5 CPU-minutes. The runs near -6 dBm are the longest of the rf bench,
 because the limiter settles slowly there (doc/failures.md).
 
 ## Layout of the project

@@ -37,7 +37,7 @@ is the same at every temperature (tests/test_start_table.py).
 | limiter_loop, worst of 10 uA, 1 mA, 8 mA | phase_margin_deg | at least 45 | 57.6 | 53.7 | 58.6 | 55.4 | 54.4 |
 | limiter_loop, worst of 0.3 mA and 3 mA | phase_margin_deg | at least 45 (own row) | 57.9 | 50.5 | 60.2 | 47.9 | 54.4 |
 | limiter_loop, 1 mA | ring_ratio | at most 0.1 (own row) | 0.00016 | 0.00003 | 0.00003 | 0.00029 | 0.00026 |
-| ldo_loop, worst of 0, 10, 20 uA and rails of 1.10 and 1.32 V | phase_margin_deg | at least 45 | 66.2 | 61.9 | 65.6 | 63.0 | not run |
+| ldo_loop, worst of 0, 10, 20 uA and rails of 1.10 and 1.32 V | phase_margin_deg | at least 45 | 65.7 | 62.0 | 65.7 | 63.2 | 68.7 |
 | rf_step (bridge, limiter) | vrect_max_v | at most 1.32 | 1.260 | 1.315 | 1.267 | 1.261 | not run |
 | rf_step (bridge, limiter) | vrect_final_v | at least 1.10 | 1.260 | 1.260 | 1.261 | 1.260 | not run |
 | rf_step (LDO) | VREG at the end of the 2 us run (no peak given, own row carrier_step_vreg) | | 0.659 | 0.907 | 0.663 | 0.892 | not run |
@@ -59,7 +59,7 @@ signoff wrote). The least limiter margin is 47.9 deg at 0.3 mA at
 fast_passives_slow. The quiescent row holds at typical only; at fast_hot_low
 the pad draws 6.44 uA, inside the 8 uA that the row allows there too. The
 carrier step at fast_hot_low peaks at 1.315 V, 5 mV under the clamp limit,
-the least margin of any corner. The LDO keeps at least 61.9 deg (fast_hot_low,
+the least margin of any corner. The LDO keeps at least 62.0 deg (fast_hot_low,
 no load, 1.32 V rail). The rows that are unmet at the signoff corners are
 unmet here as well: the bridge devices see 1.67 to 1.86 V at -6 dBm
 (device_stress, doc/attempts/device_stress.md). On the 2 us carrier step VREG
@@ -70,14 +70,19 @@ At slow_cold_high and slow_passives_fast with no load and a 1.32 V rail, as
 at slow_cold in CI, the LDO's loop gain broken at the pass gate has a pair of
 poles in the right half plane near 1 kHz: with the pass gate held, the
 amplifier drives VREG through the Miller lead in a loop of its own, which is
-unstable when opened. Its phase passes +180 deg at 5 to 9 kHz with 43 to 63 dB
-of gain, where ldo_loop prints a gain margin of -43 to -63 dB. The closed loop
+unstable when opened. Its phase passes +180 deg at 6 to 9 kHz with 43 to 61 dB
+of gain, where ldo_loop prints a gain margin of -43 to -61 dB. The closed loop
 is stable: the gain's two counter-clockwise turns round -1 match the two
 poles, and at slow_cold with a 1.32 V rail and no load a load step of 1 uA and
 one of 20 uA, both ways, settled without ringing (ngspice on a transient copy
-of the ldo_loop deck; VREG moved by at most 4.6 and 29.5 mV).
+of the ldo_loop deck, tree 6af78da; VREG moved by at most 4.6 and 29.5 mV).
 
-FAST_COLD_LDO
+The ldo_loop row is from a later run of ldo_loop alone (signoff sim of
+2026-12-27 on tree 19f66a8, at all five crossings). That tree's lead has its
+capacitor on the pass gate's side and its resistor on VREG's; tree 6af78da,
+which ran the other rows, has the same two elements the other way round. At
+fast_cold with a 1.10 V rail and no load, where ngspice found no operating
+point for the LDO before the lead, it found one and the margin is 68.7 deg.
 
 With the replica's share unlimited (the tree before, same benches), the +10 dBm
 runs at fast_passives_slow and fast_cold did not settle: the rail, averaged

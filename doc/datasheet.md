@@ -107,41 +107,41 @@ over the mismatch samples where a row has them. "Extracted" means the bridge
 and limiter from their drawn layout (capacitance only) with the other blocks
 as schematics with estimated wire loads; "schematic" means every block as a
 schematic. The run names the bench, corner and parameters of the worst figure
-in the clean-clone CI run of 2026-12-26 (tree 5033b6d) that the README lists.
+in the clean-clone CI run of 2026-12-27 (tree 19f66a8) that the README lists.
 The bridge and limiter
 are simulated from Magic's extraction with each device's fingers merged into
 one (layout/merge_fingers.py).
 
 | quantity | condition | limit | worst figure | view | run |
 |---|---|---|---|---|---|
-| VREG error | 10 uA load, 0 dBm, tt | at most 50 mV | 0.53 mV | extracted | rf, tt, 0 dBm |
-| VREG error | 10 uA load, 0 dBm, every corner | at most 50 mV | 1.05 mV | extracted | rf, fast_hot, 0 dBm |
-| VREG error | 10 uA load, -6 and +10 dBm, every corner | at most 50 mV | 1.14 mV | extracted | rf, fast_hot, -6 dBm |
-| VREG error | as above, 8 mismatch samples | at most 50 mV | 5.09 mV | extracted | rf, tt, -6 dBm, sample 7 |
+| VREG error | 10 uA load, 0 dBm, tt | at most 50 mV | 0.39 mV | extracted | rf, tt, 0 dBm |
+| VREG error | 10 uA load, 0 dBm, every corner | at most 50 mV | 0.89 mV | extracted | rf, fast_hot, 0 dBm |
+| VREG error | 10 uA load, -6 and +10 dBm, every corner | at most 50 mV | 1.70 mV | extracted | rf, fast_hot, -6 dBm |
+| VREG error | as above, 8 mismatch samples | at most 50 mV | 2.10 mV | extracted | rf, tt, -6 dBm, sample 1 |
 | VRECT peak | +10 dBm, every corner | at most 1.32 V | 1.261 V | extracted | rf, slow_cold, +10 dBm |
-| efficiency | -6 dBm, LDO off, 20 kohm, match loss counted | at least 15% | 24.6% | extracted | efficiency, tt, -6 dBm |
+| efficiency | -6 dBm, LDO off, 20 kohm, match loss counted | at least 15% | 24.5% | extracted | efficiency, tt, -6 dBm |
 | limiter phase margin | 10 uA, 1 mA, 8 mA of shunt current, loop broken at the shunt's gate | at least 45 deg | 53.7 deg | extracted | limiter_loop, fast_hot, 10 uA |
 | limiter phase margin | 0.3 and 3 mA of shunt current | at least 45 deg | 50.5 deg | extracted | limiter_loop, fast_hot, 0.3 mA |
 | limiter ringing | rail fed with 1 mA of shunt current, stepped by 5%: swing in the third microsecond over the first | at most 0.1 | 0.0003 | extracted | limiter_loop, tt, 1 mA |
-| LDO phase margin | 0 to 20 uA beyond divider and reset, loop broken at the pass device's gate | at least 45 deg | 32.2 deg, not met (29.7 deg with a 1.32 V rail) | schematic | ldo_loop, slow_cold, 20 uA |
-| reset rise | untrimmed | 0.85 to 0.95 V | 0.900 to 0.901 V (0.895 to 0.905 V in 30 samples) | schematic | por, every corner; por, tt, 30 samples |
-| reset hysteresis | untrimmed | at least 40 mV | 63.4 mV (63.2 mV in 30 samples) | schematic | por, fast_hot; por, tt, sample 10 |
-| start-up | reset release after the pad ramp | at most 100 us | 1.79 us | schematic | startup, slow_cold |
+| LDO phase margin | 0 to 20 uA beyond divider and reset, rail of 1.10 to 1.32 V, loop broken at the pass device's gate | at least 45 deg | 62.0 deg | schematic | ldo_loop, fast_hot, no load |
+| reset rise | untrimmed | 0.85 to 0.95 V | 0.900 to 0.901 V (0.895 to 0.907 V in 30 samples) | schematic | por, every corner; por, tt, 30 samples |
+| reset hysteresis | untrimmed | at least 40 mV | 63.4 mV (62.9 mV in 30 samples) | schematic | por, fast_hot; por, tt, sample 12 |
+| start-up | reset release after the pad ramp | at most 100 us | 8.78 us | schematic | startup, slow_cold |
 | quiescent current | DC force at 1.2 V | at most 8 uA | 3.97 uA | schematic | iq, tt |
-| leg readback | 10 uA forced, every leg | at most 20 mV | 1.49 mV | schematic | readback, tt, leg 2 |
-| VRECT peak on arrival | carrier to +10 dBm on an empty store | at most 1.32 V | 1.313 V | extracted | rf_step, fast_hot |
-| VREG peak on arrival | carrier to +10 dBm on an empty store | at most 1.05 V | 1.162 V, not met | extracted | rf_step, slow_cold |
-| reset release from an empty store | -6 dBm, 1 us rise | at most 100 us | 8.99 us | extracted | rf_start, slow_cold |
+| leg readback | 10 uA forced, every leg | at most 20 mV | 1.49 mV | schematic | readback, tt, leg 4 |
+| VRECT peak on arrival | carrier to +10 dBm on an empty store | at most 1.32 V | 1.315 V | extracted | rf_step, fast_hot |
+| VREG peak on arrival | carrier to +10 dBm on an empty store | at most 1.05 V | not measured in CI; 0.9993 V in runs of 10 to 24 us outside CI | extracted | rf_step, every corner |
+| reset release from an empty store | -6 dBm, 1 us rise | at most 100 us | 16.7 us | extracted | rf_start, slow_cold |
 | VREG error after the start | -6 dBm from an empty store, last microsecond | at most 50 mV | 1.97 mV | extracted | rf_start, slow_cold |
-| VRECT peak through the start | -6 dBm from an empty store | at most 1.32 V | 1.345 V, not met (1.314 V at tt, 1.301 V at fast_hot) | extracted | rf_start, slow_cold |
-| VREG through a carrier step | -6 to +10 dBm and back in 1 us | at most 50 mV | 9.75 mV | extracted | rf_power_step, slow_cold, up |
+| VRECT peak through the start | -6 dBm from an empty store | at most 1.32 V | 1.327 V, not met (1.319 V at tt, 1.301 V at fast_hot) | extracted | rf_start, slow_cold |
+| VREG through a carrier step | -6 to +10 dBm and back in 1 us | at most 50 mV | 19.3 mV | extracted | rf_power_step, slow_cold, down |
 | VRECT peak through a carrier step | -6 to +10 dBm and back in 1 us | at most 1.32 V | 1.309 V | extracted | rf_power_step, slow_cold, up |
 | VRECT swing, one carrier period's mean, about its trend | +10 dBm, last 0.5 us | at most 1 mV | 0.078 mV | extracted | rf, tt, +10 dBm |
 | VREG error, model | 10 uA load, -6 to +10 dBm in 1 dB steps | at most 50 mV | 0.609 mV | model | model, fast_hot |
-| VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 1.80 mV | model and extracted | model_agreement, fast_hot |
+| VRECT, model against transistors | 10 uA load, -6, -1 and +4 dBm | at most 40 mV | 1.73 mV | model and extracted | model_agreement, fast_hot |
 | device voltage | +10 dBm | at most 1.5 V (lv rating) | 2.148 V, not met | extracted | rf, slow_cold, +10 dBm |
 | device voltage | -6 dBm | | 1.674 to 1.863 V | extracted | rf, every corner, -6 dBm |
-| device voltage | +10 dBm against -6 dBm at the same corner | no higher | 0.26 to 0.29 V higher, not met | extracted | rf, every corner |
+| device voltage | +10 dBm against -6 dBm at the same corner | no higher | 0.26 to 0.28 V higher, not met | extracted | rf, every corner |
 | VREG error, stretch | 10 uA load, -10 dBm | at most 50 mV | 266 mV, not met | extracted | rf, slow_cold, -10 dBm |
 
 The device voltage is the largest voltage between two terminals of any bridge
@@ -150,7 +150,7 @@ leg's drop, 2.0 V at typical and +10 dBm, against the 1.5 V drain-source
 rating of the kit's lv devices (doc/attempts/device_stress.md).
 
 The stretch row at -10 dBm gates nothing. In the CI run it gave 95.4 mV at
-typical, 266 mV at slow_cold and 5.50 mV at fast_hot. Below the limiter's
+typical, 266 mV at slow_cold and 5.48 mV at fast_hot. Below the limiter's
 onset the rail settles where the bridge's output meets the rail load, and VREG
 follows it in dropout: 0.905 V at typical, 0.734 V at slow_cold and 0.995 V
 at fast_hot, where the row alone holds.
@@ -160,10 +160,10 @@ slow_cold after three recorded attempts: the rail overshoots when the
 limiter's hold lets go, because the shunt gate must still charge its Miller
 capacitor to the working level (doc/attempts/cold_start_clamp.md). VREG's
 peak on a +10 dBm arrival is not measured in CI: the 2 us run ends while VREG
-still rises under the LDO's loop (0.66 to 0.91 V). Runs of the same bench
+still rises under the LDO's loop (0.66 to 0.90 V). Runs of the same bench
 made 10 to 24 us long outside CI settled without overshoot, at 0.9993 V at
 most (doc/attempts/carrier_step_vreg.md). The LDO's Miller lead slows the
-start from an empty store: the reset releases up to 17.1 us after a -6 dBm
+start from an empty store: the reset releases up to 16.7 us after a -6 dBm
 carrier starts (slow_cold) and 13.2 us after a +10 dBm one.
 
 ## Typical curves
@@ -174,10 +174,14 @@ bridge and limiter are extracted in every plot of a simulation. The curves
 below come from the run of 2026-12-25 on tree e64054e
 (build/datasheet/tree.txt), in which every level from -10 to +10 dBm passed
 its settled check. plots/layout_limiter.png was drawn again on 2026-12-26
-for the limiter as it is now, and plots/loops.png for both loops as they are
-now broken (the limiter's at the shunt's gate, the LDO's at the pass device's
-gate), from a run of the datasheet's block benches alone (por, ldo_loop and
-limiter_loop at the three corners, tree 5033b6d).
+for the limiter as it is now, and plots/loops.png on 2026-12-27 for the LDO
+with its Miller lead, from a run of the datasheet's block benches alone (por,
+ldo_loop and limiter_loop at the three corners, tree 19f66a8). With no load
+the LDO's pass device carries only the divider's and the reset's current, and
+its loop gain has a pair of poles near 2 kHz: at typical the phase dips to
+about -170 deg there, a hundredth of the crossover frequency (0.2 MHz), and at slow_cold
+with a 1.32 V rail it passes +180 deg from a pair in the right half plane,
+where the closed loop is still stable (doc/crossings.md).
 
 | plot | shows | run |
 |---|---|---|

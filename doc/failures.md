@@ -637,14 +637,14 @@ recharges VREG while the rail overshoots.
 
 The fix is a Miller lead across the pass device: 2 pF in series with
 0.28 Mohm (rhigh 1 x 200 um) from the pass gate to VREG. It splits the poles
-of the pass gate and VREG, and ldo_loop gives 61.9 to 83.4 deg over both rows
+of the pass gate and VREG, and ldo_loop gives 62.0 to 83.2 deg over both rows
 (signoff sim, 2026-12-27). Tied to VREG, the capacitor slows VREG's last
 approach, so the pass device still charges VREG while the rail overshoots,
 and the -6 dBm start at typical peaks at 1.319 V. The start is slower: the
-reset releases at 7.2 us at typical and 17.1 us at slow_cold (7.45 and
+reset releases at 7.3 us at typical and 16.7 us at slow_cold (7.45 and
 8.99 us before), and rf_start now runs 9, 16 and 26 us at fast_hot, typical
 and slow_cold so that VREG has settled in its last microsecond. VREG moves by
-up to 19.5 mV through the carrier steps (9.75 mV before), since the lead ties
+up to 19.3 mV through the carrier steps (9.75 mV before), since the lead ties
 the pass gate to VREG above 0.28 MHz.
 
 ## Reset ramp stopped at the reset's edge after the LDO's Miller lead

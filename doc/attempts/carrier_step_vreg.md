@@ -7,14 +7,14 @@ a +10 dBm carrier rises in 1 us on an empty store, to 1.05 V at every corner.
 
 With the LDO's Miller lead (2 pF and 0.28 Mohm from the pass gate to VREG,
 circuit/ldo.spice) VREG no longer follows the rail up. It rises under the
-loop, and at the end of rf_step's 2 us it is still rising: 0.795 V at
-typical, 0.659 V at slow_cold and 0.907 V at fast_hot (signoff sim of rf_step,
-2026-12-27). measure.rf_step gives VREG's peak only where VREG has settled in
+loop, and at the end of rf_step's 2 us it is still rising: 0.786 V at
+typical, 0.657 V at slow_cold and 0.903 V at fast_hot (CI run of tree
+19f66a8). measure.rf_step gives VREG's peak only where VREG has settled in
 the run's last microsecond, since the peak may otherwise come after the run,
 so CI does not measure the row and it stays in signoff/pending.
 
 The same rf_step runs made longer (ngspice on the decks that signoff wrote,
-10, 16 and 24 us) rose without overshoot and settled at 0.9988 V at
+10, 16 and 24 us, with the lead's resistor on the gate's side) rose without overshoot and settled at 0.9988 V at
 fast_hot, 0.9993 V at typical and 0.9992 V at slow_cold, the highest VREG of
 each run, with the reset released at 2.9, 6.4 and 13.2 us. VREG's capacitor
 current fell below the settled check's 0.2 uA by 8, 13 and 21 us. Runs of 9,
