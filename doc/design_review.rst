@@ -416,3 +416,9 @@ findings are all that covers them.
      - Miller lead, 2 pF and 0.28 Mohm, pass gate to VREG: 62.0 deg at worst.
        Slower start.
      - ldo_phase_margin, ldo_phase_margin_rail
+   * - LR16. Reset on a fast fall of VREG
+     - VREG falling within microseconds: rst_n asserts late; at slow_cold,
+       not at all down to 0.4 V (scratch runs).
+     - medium
+     - None in the circuit: no row sets it. Pin table narrowed.
+     - Not covered.

@@ -659,3 +659,23 @@ run's deck). With the capacitor on the gate's side and the resistor on
 VREG's, all 33 runs of por in that CI run (3 corners and 30 typical samples)
 finished, with the same thresholds to 0.1 mV at the corners. The circuit keeps
 that order.
+
+## Reset pin stated for every fall of VREG
+
+The datasheet's pin table said that rst_n is low while VREG is below its
+threshold. The por bench lowers VREG only on the tester's 1 V/ms ramp, and no
+bench takes it down through the falling threshold within microseconds. VREG
+falls that fast when the carrier is lost (about 0.05 V/us with the 10 uA
+load), when the rail collapses, and when the LDO is switched off (tm 001)
+under the 10 uA load (about 0.1 V/us). In scratch runs outside the benches,
+not repeated here, rst_n was then asserted only well below the falling
+threshold, and at slow_cold it was not asserted while VREG fell to 0.4 V: with
+the rail forced down from 1.1 V at 0.07 V/us in run mode, and with the LDO
+switched off and the pad at 1.2 V. A likely cause, from reading
+circuit/por.spice and not simulated here: once the reset has released, only
+the weak chain of eight long NMOS pulls the comparator's output down, and its
+gates sit on a tap of VREG, so its current falls as VREG falls.
+
+No row of the specification sets how fast the reset must follow a falling
+VREG, so the circuit is unchanged, and the pin table now limits the statement
+to a slow fall and says what happens on a fast one.
