@@ -346,7 +346,7 @@ findings are all that covers them.
      - The bridge and limiter simulated with their fingers merged, RF runs
        as long as their settled check needs and no longer, and the longest
        rows first (doc/ci_budget.md). The clean-clone CI run took 128
-       CPU-minutes (tree 5ab4c9b); it now takes 230.8 (tree 19f66a8), on a
+       CPU-minutes (tree 5ab4c9b); it now takes 222.6 (tree 3eb3ea1), on a
        slower machine and with the longer rf_start, over 160.
      - The README's CI table. The aim of 100 CPU-minutes stays open
        (ci_cpu_minutes in signoff/pending).

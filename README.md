@@ -183,24 +183,25 @@ run of 2026-12-25 took 74 minutes on two cores.
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME (`time bash .ci/run`, tree
-19f66a8, 2026-12-27, 8 cores and no other work on the machine) passed in 47
-min 7 s of wall time and 230.8 CPU-minutes (user 229.1 plus sys 1.7): unit
+3eb3ea1, 2026-12-27, 8 cores and no other work on the machine) passed in 45
+min 7 s of wall time and 222.6 CPU-minutes (user 221.0 plus sys 1.6): unit
 tests 399 passed, then signoff/bridge.toml SIGNOFF PASS, signoff/ikaria.toml
 SIGNOFF OPEN and signoff/limiter.toml SIGNOFF PASS, with each row's worst
 figure as in the results table. That misses the hard bound of 160 CPU-minutes
-by 70.8, and the aims of 100 CPU-minutes and 20 minutes too; all three stand
+by 62.6, and the aims of 100 CPU-minutes and 20 minutes too; all three stand
 in signoff/pending (ci_cpu_minutes). On a machine with 2 cores the same run
-would take about two hours, at the limit of CI's 120 minutes. The LDO's
-Miller lead made rf_start 12.5 us longer (9, 16 and 26 us against 7.5, 14
-and 17 us), about 14 CPU-minutes at this run's speed; the rest of the rise
-since tree 7979c65 (206.3 CPU-minutes on the same day, 151.4 on tree 5033b6d
-the day before with the benches of 7979c65) is the machine's speed: the rf
-runs took 78 CPU-seconds a simulated microsecond, against 70 to 80 near
--6 dBm in the run of 7979c65 and 49 to 57 before. An earlier clean-clone run
-of this change (tree db08119) took 53 min 25 s and 256.9 CPU-minutes and
-failed on one mismatch sample of the reset's ramp (doc/failures.md).
-doc/ci_budget.md gives what was measured to get here and the price of the
-reader-field runs.
+would take close to two hours, at the limit of CI's 120 minutes. The run of
+tree 19f66a8 earlier that day, with the same circuits and benches, took 47 min
+7 s and 230.8 CPU-minutes. The LDO's Miller lead made rf_start 12.5 us longer
+(9, 16 and 26 us against 7.5, 14 and 17 us), about 14 CPU-minutes at the speed
+of that run; the rest of the rise since tree 7979c65 (206.3 CPU-minutes on the
+same day, 151.4 on tree 5033b6d the day before with the benches of 7979c65) is
+the machine's speed: in the run of 19f66a8 the rf runs took 78 CPU-seconds a
+simulated microsecond, against 70 to 80 near -6 dBm in the run of 7979c65 and
+49 to 57 before. An earlier clean-clone run of the lead (tree db08119) took 53
+min 25 s and 256.9 CPU-minutes and failed on one mismatch sample of the
+reset's ramp (doc/failures.md). doc/ci_budget.md gives what was measured to
+get here and the price of the reader-field runs.
 
 Each bench of signoff/ikaria.toml in the run of tree 19f66a8, from the times
 of its run folders. Every ngspice run is one thread and no more runs than
