@@ -43,7 +43,7 @@ VREG has settled.
 | rfa, rfb | inout | RF, about -0.6 V to VRECT + 0.75 V | antenna ports, differential |
 | vrect | inout | 1.10 to 1.32 V | rectified rail and store; force pad in test |
 | vreg | out | 1.0 V | regulated tag supply |
-| rst_n | out | 0 or VREG | power-on reset: low from power-up until VREG passes its rising threshold (0.90 V), and again when VREG falls slowly, as on the tester's 1 V/ms ramp, below its falling threshold (about 0.84 V); when VREG falls within microseconds it is asserted late, and at slow_cold it can fail to be asserted; edges of about 50 ns (fall) and 100 ns (rise) into its own 216 fF |
+| rst_n | out | 0 or VREG | power-on reset: low from power-up until VREG passes its rising threshold (0.90 V), and again when VREG falls slowly, as on the tester's 1 V/ms ramp, below its falling threshold (about 0.84 V; both thresholds from por, every corner); when VREG falls within microseconds it is asserted late, and at slow_cold it can fail to be asserted; edges of about 50 ns (fall) and 100 ns (rise) into its own 216 fF |
 | vref | in | 0.6 V | reference, from outside the IP |
 | tm2, tm1, tm0 | in | 0 or VRECT | test-mode pins, pulled down on chip by about 500 kohm |
 | atest | out | analog | test-mux output to the tester |
